@@ -1,0 +1,43 @@
+SABLO keying with data 0 1 1 0 1 0 at 2 Mb/s
+.include ../cells/sablo_top.spice
+.include transformer.spice
+.param vdd=3.3 code=2
+
+* Supply and chip-side inputs
+vdd vdd 0 {vdd}
+vss vss 0 0
+vdata data_source 0 pwl(0 0 500n 0 501n {vdd} 1500n {vdd} 1501n 0 2000n 0 2001n {vdd} 2500n {vdd} 2501n 0)
+rdata data_source data 1k
+vclk clock_source 0 pulse(0 {vdd} 5n 1n 1n 9n 20n)
+rclk clock_source clk 1k
+vth threshold_source 0 {0.6*vdd}
+rth threshold_source vth 1k
+vtrim1 trim1_source 0 {vdd*floor(code/2)}
+rtrim1 trim1_source trim1 10k
+vtrim0 trim0_source 0 {vdd*(code-2*floor(code/2))}
+rtrim0 trim0_source trim0 10k
+
+* Circuit and loads
+xdut vdd vss data clk vth trim0 trim1 outp outn ok sablo_top
+cok ok vss 50f
+xprimary outp outn seed vss transformer
+vseed seed outn pwl(0 30u 500n 30u 501n 0 1500n 0 1501n 30u 2000n 30u 2001n 0 2500n 0 2501n 30u)
+
+.control
+save v(data) v(outp) v(outn) i(vseed) v(xdut.pk) v(xdut.ref) v(clk) v(ok)
+tran 25p 3u
+
+* Record for the edge measurements
+linearize v(data) v(outp) v(outn) i(vseed) v(xdut.pk) v(xdut.ref) v(clk) v(ok)
+let data = v(data)
+let vdiff = v(outp) - v(outn)
+let iprim = i(vseed)
+let pk = v(xdut.pk)
+let ref = v(xdut.ref)
+let clk = v(clk)
+let ok = v(ok)
+set wr_singlescale
+set wr_vecnames
+wrdata keying.dat data vdiff iprim pk ref clk ok
+.endc
+.end

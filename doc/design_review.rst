@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it, working by reading and hand calculation. A second review of the plan, also by reading only, added two cases (R1 and R2 below). Each case is listed with the test or run that covers it. Where that test is not built yet, the entry says so, and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A node ``.ic`` of 30 uV across the primary at every start-up. The 45 nH primary shorts the two nodes at DC, so the operating point puts about 150 kA in the inductor.
+     - high
+     - A seed source in series with the primary holds 30 uV while DATA is low and steps to 0 V as DATA rises. No node ``.ic`` touches the tank.
+     - ``startup`` post measurement, which fails unless the tank differential at the enable edge is 30 uV within 1 uV and the primary current at t = 0 is at most 1 uA. Unit tests of the measurement module.
+   * - 2
+     - Keying at the slow corner. After a 500 ns off bit the symmetric tank restarts from rounding noise, so the flag rise reads about 265 ns and schematic and extraction disagree.
+     - high
+     - The same seed source acts at every rising DATA edge of every bench.
+     - ``keying`` post measurement, which checks the seed at every on edge (rows ``flag_latency_on`` and ``function`` at the slow corner). A unit test feeds a keying record with an unseeded on edge and expects a failure.
+   * - 3
+     - Gate stress at 5.25 V, ff, -40 C. A hard-switching pair drives the tank like a bridge, each node swings to about 5.7 V, and the header cannot hold it.
+     - high
+     - A kit poly ballast resistor between the joined drains and the tank node on each side (about 79 ohm).
+     - Rows ``vgs_peak`` (every corner and temperature), ``amplitude_typical`` and ``model_agreement``. The model sweeps the pair past plus and minus 1.3 VDD.
+   * - 4
+     - A set trim unit whose switch terminals float on MIM capacitors loses overdrive at 2.7 V and adds loss.
+     - medium
+     - Each unit is a series switch with a pull-down on each inner node, all gated by its bit, so a set switch sees the full VDD. A cleared unit's inner nodes are biased from their own tank node (see R1).
+     - ``tank`` bench at the slow corner at 2.7 and 5.25 V (``make tank``), row ``pushing``.
+   * - 5
+     - Standby current at 5.25 V, 105 C, ff. The replica branch draws from VTH, and VTH current was not counted.
+     - low
+     - The replica runs at the tank diodes' current density at one N-th of their current, and supply current is VDD plus VTH.
+     - ``standby.idd_ua`` (stretch row ``idd_disabled``), which adds the VTH current.
+   * - 6
+     - The comparator's switched charge differed by a factor of 120 between the enabled and keyed-off budgets.
+     - medium
+     - One figure, at most 15 fF x VDD per cycle, in both budgets.
+     - ``comparator`` bench, figure ``charge_per_cycle_ff`` (``make comparator``).
+   * - 7
+     - A threshold at 0.65 VDD needs 1.9 V of amplitude at 5.25 V, more than the 1.8 V limit.
+     - low
+     - VTH is 0.6 VDD.
+     - ``detector`` bench, figure ``flag_amplitude_v`` at 2.7 and 5.25 V (``make detector``).
+   * - 8
+     - Start-up at the slow corner with cap high had only 1.4 times gm margin.
+     - medium
+     - The pair gm budget is at least 7.5 mS at the slow trip point.
+     - Row ``startup_time`` at the slow corner, both temperatures.
+   * - 9
+     - PK reaches about 3.4 V at the fast corner, outside the stated input range of the comparator.
+     - low
+     - Input range 0.2 to 3.5 V. The PMOS-input StrongARM keeps source-gate drive on the REF side.
+     - Row ``function`` at the fast corner. ``comparator`` bench.
+   * - 10
+     - CPU time of the sign-off run, counted as 58 runs.
+     - low
+     - Runs with the same corner, conditions and sample are shared.
+     - The CI log prints each configuration's wall time.
+   * - R1
+     - A cleared trim unit biased from a fixed divider is kicked up by the tank's common-mode step at the enable edge and recovers in about 1 us, so at 5.25 V the carrier would peak near 7.9 V against its grounded switch gate. No figure measured the trim devices.
+     - high
+     - Each inner node is tied to its own tank node through a poly resistor across its MIM capacitor, so it follows the node and the switch gate stays within the device rating.
+     - Own row ``trim_vgs_peak`` (``startup.trim_vgs_peak_v``) at 5.25 V, at -40, 27 and 105 C, at trim codes 0 and 2, every corner.
+   * - R2
+     - Data edges fall every 500 ns, exactly 25 clock periods, so every edge of a run meets the same clock phase and the flag latency can read up to one period short.
+     - medium
+     - Each edge's latency is the larger of the measured one and the detector crossing time plus one full clock period plus the measured clock-to-flag delay, which is the latency at the worst clock phase.
+     - Rows ``flag_latency_on`` and ``flag_latency_off``. Unit tests of the measurement module.

@@ -1,0 +1,1 @@
+# SABLO design tools

@@ -1,0 +1,221 @@
+# SABLO describing-function amplitude model
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+INDUCTANCE_H = 45e-9
+SWEEP_SPAN = 1.3
+SWEEP_POINTS = 521
+ANGLE_POINTS = 721
+
+
+class ModelError(Exception):
+    """The model cannot give a figure from these inputs."""
+
+
+def progress(message):
+    print(f"model: {message}", file=sys.stderr, flush=True)
+
+
+def fundamental(voltage, current, amplitude):
+    """First Fourier coefficient of i(A cos theta) for the differential I-V curve i(v)."""
+    voltage = np.asarray(voltage, float)
+    current = np.asarray(current, float)
+    if amplitude <= 0:
+        return 0.0
+    if amplitude > voltage.max() * (1 + 1e-9) or -amplitude < voltage.min() * (1 + 1e-9):
+        raise ModelError(f"the I-V sweep ends at {voltage.min():.3g} and {voltage.max():.3g} V, inside the amplitude {amplitude:.3g} V")
+    theta = np.linspace(0, 2 * np.pi, ANGLE_POINTS)
+    drive = np.interp(amplitude * np.cos(theta), voltage, current)
+    return float(np.trapezoid(drive * np.cos(theta), theta) / np.pi)
+
+
+def amplitude(voltage, current, resistance, supply):
+    """Amplitude at which the fundamental current times the tank resistance equals the amplitude, clipped at the supply."""
+    if supply is None or not math.isfinite(supply) or supply <= 0:
+        raise ModelError(f"the core supply must be a positive voltage, not {supply!r}")
+    if not resistance > 0:
+        raise ModelError(f"the tank resistance must be positive, not {resistance!r}")
+    voltage = np.asarray(voltage, float)
+    current = np.asarray(current, float)
+    order = np.argsort(voltage)
+    voltage, current = voltage[order], current[order]
+    if len(voltage) < 5 or not (np.all(np.isfinite(voltage)) and np.all(np.isfinite(current))):
+        raise ModelError("the I-V sweep has too few or non-finite points")
+    reach = min(voltage.max(), -voltage.min())
+
+    # Find where the loop gain falls through one, from the smallest amplitude up
+    def excess(level):
+        return fundamental(voltage, current, level) * resistance - level
+
+    grid = np.linspace(reach * 1e-3, reach, 400)
+    values = [excess(level) for level in grid]
+    if values[0] <= 0:
+        return 0.0
+    crossing = next((index for index, value in enumerate(values) if value <= 0), None)
+    if crossing is None:
+        return float(supply)
+    low, high = grid[crossing - 1], grid[crossing]
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if excess(middle) > 0 else (low, middle)
+    return float(min(0.5 * (low + high), supply))
+
+
+def equation_nine(supply, threshold):
+    """Differential amplitude of the complementary core, equation (9) of the reference paper on its amplitude."""
+    return 2 * math.sqrt(math.pi ** 2 / 16 * (supply / 2 + threshold) ** 2 + abs(supply ** 2 / 4 - supply * threshold))
+
+
+def run_deck(text, folder, name):
+    """Run one ngspice deck in the folder and return its output, or fail."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(output)
+    bad = [line for line in output.splitlines() if re.search(r"^\s*(Error|error:)|Timestep too small|aborted", line)]
+    if done.returncode != 0 or bad:
+        raise ModelError(f"ngspice failed on {name}: {(bad or ['exit code %d' % done.returncode])[0]}")
+    return output
+
+
+def printed(output, name):
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", output)
+    if not found:
+        raise ModelError(f"ngspice printed no {name}")
+    value = float(found[-1])
+    if not math.isfinite(value):
+        raise ModelError(f"{name} is not finite")
+    return value
+
+
+def header_lines(header, netlist):
+    return f"* {header.name}\n.include {header}\n.include {netlist}\n.include {ROOT / 'cells/sablo_top.spice'}\n.include {ROOT / 'bench/transformer.spice'}\n"
+
+
+def core_sweep(header, netlist, vdd, folder):
+    """Differential current of header and core against a floating differential voltage."""
+    span = SWEEP_SPAN * vdd
+    text = header_lines(header, netlist) + f"""
+vdd vdd 0 {vdd}
+vdata data 0 {vdd}
+xheader vdd vcore data 0 sablo_header
+xcore vcore outp outn 0 sablo_core
+vdrive outp outn 0
+.control
+dc vdrive {-span} {span} {2 * span / (SWEEP_POINTS - 1)}
+let drive = i(vdrive)
+let supply_core = v(vcore)
+set wr_singlescale
+set wr_vecnames
+wrdata core_sweep.dat drive supply_core
+op
+print v(vcore)
+print @m.xcore.xmn1.msky130_fd_pr__nfet_g5v0d10v5[vth]
+.endc
+.end
+"""
+    output = run_deck(text, folder, "core_sweep")
+    rows = np.loadtxt(folder / "core_sweep.dat", skiprows=1)
+    if rows.ndim != 2 or rows.shape[0] < SWEEP_POINTS // 2:
+        raise ModelError("the core sweep wrote too few points")
+    vcore = printed(output, "v(vcore)")
+    threshold = printed(output, "@m.xcore.xmn1.msky130_fd_pr__nfet_g5v0d10v5[vth]")
+    return rows[:, 0], rows[:, 1], vcore, threshold
+
+
+def tank_run(header, netlist, vdd, folder, with_core):
+    """Resonance and parallel resistance of the tank, with the trim code biased as on the chip."""
+    core = "vdata data 0 {vdd}\nxheader vdd vcore data 0 sablo_header\nxcore vcore outp outn 0 sablo_core\n".format(vdd=vdd) if with_core else ""
+    text = header_lines(header, netlist) + f"""
+vdd vdd 0 {vdd}
+vtrim1 trim1_source 0 {vdd}
+rtrim1 trim1_source trim1 10k
+rtrim0 trim0 0 10k
+xtank outp outn trim0 trim1 vdd 0 sablo_tank
+{core}lcommonp bias outp 100u
+lcommonn bias outn 100u
+vbias bias 0 {vdd / 2}
+iprobe outn outp dc 0 ac 1
+xprimary outp outn seed 0 transformer
+vseed seed outn 0
+.control
+ac lin 2001 200meg 400meg
+let impedance = v(outp) - v(outn)
+let admittance = 1/impedance
+let conductance = real(admittance)
+let susceptance = imag(admittance)
+meas ac resonance when susceptance=0
+meas ac loss find conductance at=resonance
+.endc
+.end
+"""
+    output = run_deck(text, folder, "tank_core" if with_core else "tank")
+    return printed(output, "resonance"), 1 / printed(output, "loss")
+
+
+def transistor_amplitude(header, netlist, vdd, folder):
+    """Differential peak of the whole circuit, from the start-up bench's stimulus."""
+    body = (ROOT / "bench/startup.sp").read_text().split("\n", 1)[1]
+    body = body.replace(".include ../cells/sablo_top.spice", "").replace(".include transformer.spice", "")
+    body = body.replace(".param vdd=3.3", f".param vdd={vdd}")
+    body = re.sub(r"(?s)^\.control.*?^\.endc", ".control\nsave v(outp) v(outn)\ntran 20p 500n\nlet vdiff = abs(v(outp) - v(outn))\nmeas tran transistor max vdiff from=400n to=500n\n.endc", body, flags=re.M)
+    output = run_deck(header_lines(header, netlist) + body, folder, "transistors")
+    return printed(output, "transistor")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="describing-function amplitude of the SABLO core")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--vdd", type=float, default=float(os.environ["SIGNOFF_VDD"]) if os.environ.get("SIGNOFF_VDD") else None)
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/model"))
+    args = parser.parse_args(argv)
+    try:
+        if args.vdd is None or args.vdd <= 0:
+            raise ModelError(f"the supply must be a positive voltage, not {args.vdd!r}")
+        for what in ("header", "netlist"):
+            if not getattr(args, what) or not Path(getattr(args, what)).is_file():
+                raise ModelError(f"no {what} file: {getattr(args, what)!r}")
+        folder = Path(args.folder).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        header, netlist = Path(args.header).resolve(), Path(args.netlist).resolve()
+
+        # Sweep the pair, then the tank alone and with the core
+        progress("sweeping the core I-V")
+        voltage, current, vcore, threshold = core_sweep(header, netlist, args.vdd, folder)
+        progress("running the tank")
+        _, resistance = tank_run(header, netlist, args.vdd, folder, with_core=False)
+        frequency, _ = tank_run(header, netlist, args.vdd, folder, with_core=True)
+
+        # Solve, then compare with the transistors
+        predicted = amplitude(voltage, current, resistance, vcore)
+        progress(f"tank {resistance:.1f} ohm, VCORE {vcore:.3f} V, Vtn {threshold:.3f} V")
+        progress("running the whole circuit")
+        simulated = transistor_amplitude(header, netlist, args.vdd, folder)
+        if simulated <= 0:
+            raise ModelError("the transistor circuit did not oscillate")
+        error = 100 * abs(predicted - simulated) / simulated
+    except (ModelError, OSError, ValueError) as failure:
+        print(f"model: FAILED: {failure}", file=sys.stderr)
+        return 1
+    print(f"amplitude_v = {predicted:.6g}")
+    print(f"transistor_amplitude_v = {simulated:.6g}")
+    print(f"amplitude_error_pct = {error:.6g}")
+    print(f"frequency_mhz = {frequency / 1e6:.6g}")
+    print(f"tank_resistance_ohm = {resistance:.6g}")
+    print(f"equation_nine_v = {equation_nine(vcore, threshold):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

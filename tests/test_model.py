@@ -1,0 +1,115 @@
+# Describing-function model tests
+
+import math
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from sablo import model
+
+ROOT = model.ROOT
+
+
+def hard_switch(peak_a, span_v=10.0, points=4001):
+    voltage = np.linspace(-span_v, span_v, points)
+    return voltage, peak_a * np.sign(voltage)
+
+
+def test_fundamental_of_square_current():
+    print("square current of 2 mA into a 1 V cosine")
+    voltage, current = hard_switch(2e-3)
+    assert model.fundamental(voltage, current, 1.0) == pytest.approx(4 / math.pi * 2e-3, rel=2e-3)
+
+
+def test_fundamental_of_linear_current():
+    print("linear 3 mS conductance has a fundamental of g A")
+    voltage = np.linspace(-5, 5, 201)
+    assert model.fundamental(voltage, 3e-3 * voltage, 2.0) == pytest.approx(6e-3, rel=1e-4)
+
+
+def test_hard_switching_pair_into_850_ohm():
+    print("2 mA hard switch against 850 ohm gives 2.16 V")
+    voltage, current = hard_switch(2e-3)
+    assert model.amplitude(voltage, current, 850.0, 5.0) == pytest.approx(2.16, abs=0.01)
+
+
+def test_amplitude_follows_current_and_resistance():
+    print("twice the current or twice the resistance doubles the amplitude")
+    voltage, current = hard_switch(1e-3)
+    base = model.amplitude(voltage, current, 850.0, 9.0)
+    assert model.amplitude(voltage, 2 * current, 850.0, 9.0) == pytest.approx(2 * base, rel=5e-3)
+    assert model.amplitude(voltage, current, 1700.0, 9.0) == pytest.approx(2 * base, rel=5e-3)
+
+
+def test_large_current_clips_at_supply():
+    print("20 mA would give 21.6 V, so the amplitude clips at the 3.3 V supply")
+    voltage, current = hard_switch(20e-3, span_v=30.0)
+    assert model.amplitude(voltage, current, 850.0, 3.3) == pytest.approx(3.3)
+    voltage, current = hard_switch(20e-3, span_v=5.0)
+    assert model.amplitude(voltage, current, 850.0, 3.3) == pytest.approx(3.3)
+
+
+def test_small_gain_does_not_oscillate():
+    print("a 1 mS pair against 850 ohm has a loop gain under one")
+    voltage = np.linspace(-5, 5, 201)
+    assert model.amplitude(voltage, 1e-3 * voltage, 850.0, 3.3) == 0.0
+
+
+def test_soft_limit_lands_between():
+    print("a tanh pair settles where g(A) R equals one")
+    voltage = np.linspace(-8, 8, 3201)
+    current = 4e-3 * np.tanh(voltage / 0.5)
+    found = model.amplitude(voltage, current, 850.0, 9.0)
+    assert model.fundamental(voltage, current, found) * 850.0 == pytest.approx(found, rel=1e-3)
+    assert 4 / math.pi * 4e-3 * 850.0 * 0.9 < found < 4 / math.pi * 4e-3 * 850.0
+
+
+@pytest.mark.parametrize("supply", [-3.3, 0.0, None, float("nan")])
+def test_bad_supply_fails(supply):
+    print(f"supply {supply!r} must fail")
+    voltage, current = hard_switch(2e-3)
+    with pytest.raises(model.ModelError):
+        model.amplitude(voltage, current, 850.0, supply)
+
+
+def test_bad_resistance_fails():
+    print("a zero tank resistance must fail")
+    voltage, current = hard_switch(2e-3)
+    with pytest.raises(model.ModelError):
+        model.amplitude(voltage, current, 0.0, 3.3)
+
+
+def test_garbled_sweep_fails():
+    print("a sweep with a nan or too few points must fail")
+    voltage, current = hard_switch(2e-3)
+    current[10] = np.nan
+    with pytest.raises(model.ModelError):
+        model.amplitude(voltage, current, 850.0, 3.3)
+    with pytest.raises(model.ModelError):
+        model.amplitude([0.0, 1.0], [0.0, 1e-3], 850.0, 3.3)
+
+
+def test_short_sweep_fails():
+    print("an amplitude beyond the sweep must fail rather than extrapolate")
+    voltage, current = hard_switch(2e-3, span_v=1.0)
+    with pytest.raises(model.ModelError):
+        model.fundamental(voltage, current, 2.0)
+
+
+def test_equation_nine_at_known_point():
+    print("equation (9) at 3.3 V and Vtn 0.72 V")
+    a1 = math.pi / 4 * (1.65 + 0.72)
+    b1 = math.sqrt(abs(1.65 * (1.65 - 1.44)))
+    assert model.equation_nine(3.3, 0.72) == pytest.approx(2 * math.hypot(a1, b1))
+
+
+@pytest.mark.parametrize("arguments", [["--vdd", "-3.3"], []])
+def test_command_fails_without_supply_or_files(arguments, tmp_path):
+    print(f"command with {arguments} must fail and print no figure")
+    done = subprocess.run([sys.executable, "-m", "sablo.model", *arguments, "--header", str(tmp_path / "none"),
+                           "--netlist", str(tmp_path / "none"), "--folder", str(tmp_path)],
+                          cwd=ROOT, capture_output=True, text=True, env={"PATH": "/usr/bin:/bin"})
+    assert done.returncode != 0
+    assert "=" not in done.stdout
