@@ -71,7 +71,7 @@ def amplitude(voltage, current, resistance, supply):
 
 
 def equation_nine(supply, threshold):
-    """Differential amplitude of the complementary core, equation (9) of the reference paper on its amplitude."""
+    """Equation (9) of "An expression for oscillation amplitude of NMOS/PMOS complementary cross-coupled LC-tank oscillator", section II."""
     return 2 * math.sqrt(math.pi ** 2 / 16 * (supply / 2 + threshold) ** 2 + abs(supply ** 2 / 4 - supply * threshold))
 
 

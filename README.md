@@ -21,7 +21,37 @@ DATA ─┤ inverter ─ GATE ─ PMOS       │                       │
 
 ## Results
 
-RESULTS_TABLE
+Every figure below was made by `signoff run signoff/sablo.toml` on 2026-12-25, which ended SIGNOFF PASS. All come from the schematic, because no block is drawn yet, and the model row compares the model with the schematic. The corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, res and cap high) and fast (ff, 5.25 V, 105 C, res and cap low), and rows that ask for every corner also run at both ends of the temperature range.
+
+| Figure | Row | Limit | Worst | Worst corner | Source |
+|---|---|---|---|---|---|
+| Differential peak amplitude, 3.3 V, 27 C, tt | `amplitude_typical` | at least 2.7 V | 3.06 V | tt | schematic |
+| Differential peak amplitude, every corner, -40 and 105 C | `amplitude` | at least 1.8 V | 2.26 V | slow, 105 C | schematic |
+| Peak abs(Vgs) of a core device at 5.25 V | `vgs_peak` | at most 5.5 V | 5.26 V | fast, -40 C | schematic |
+| Enable edge to 90% of final amplitude | `startup_time` | at most 150 ns | 54.8 ns | slow, 105 C | schematic |
+| Flag rise after the on edge, worst clock phase | `flag_latency_on` | at most 250 ns | 72.5 ns | slow, 105 C | schematic |
+| Flag fall after the off edge, worst clock phase | `flag_latency_off` | at most 250 ns | 99.3 ns | slow, -40 C | schematic |
+| Frequency pushing, 2.7 to 5.25 V, 27 C | `pushing` | at most 4% | 0.35% | fast | schematic |
+| Enabled supply current, 3.3 V, 27 C, tt | `idd_enabled` | at most 10 mA | 4.31 mA | tt | schematic |
+| Disabled supply current, 5.25 V, 105 C, ff (stretch) | `idd_disabled` | at most 5 uA | 3.84 uA | fast | schematic |
+| Keying bits in error, every corner, -40 and 105 C | `function` | 0 | 0 | every corner | schematic |
+| Keying bits in error, 10 mismatch samples at tt | `function_typical` | 0 | 0 | every sample | schematic |
+| Model amplitude against the transistors | `model_agreement` | at most 10% | 1.97% | fast | model against schematic |
+| Trim device gate peak at 5.25 V, codes 0 and 2 | `trim_vgs_peak` | at most 5.5 V | 5.35 V | tt, 105 C | schematic |
+
+The last row is the project's own, and the others are the specification's. The flag latencies are the worse of the measured latency and the latency at the worst clock phase (detector crossing plus one clock period plus the clock-to-flag delay), because every data edge of a bench meets the same clock phase.
+
+The block benches were run with `signoff sim` on the schematic on the same day.
+
+| Block figure | Value | Corners | Command |
+|---|---|---|---|
+| Smallest differential amplitude that raises the flag | 0.68 to 0.76 V at 2.7 V, 1.19 to 1.28 V at 5.25 V | tt, slow, fast | `make detector` |
+| Tank array at code 2 | 5.87 pF (tt), 0.17 to 0.23 pF a code step | tt, slow, fast at 2.7 and 5.25 V | `make tank` |
+| Comparator supply charge a clock cycle, steady decision | COMPARATOR_STEADY | tt, slow, fast | `make comparator` |
+| Comparator supply charge a clock cycle, decision toggling | COMPARATOR_TOGGLE | tt, slow, fast | `make comparator` |
+| Comparator clock-to-flag delay | COMPARATOR_DELAY | tt, slow, fast | `make comparator` |
+
+`doc/verification.rst` gives the runs at the crossings of the ranges (sf and fs, fast at 2.7 V, slow at 5.25 V, passives against transistors).
 
 ## What sets the design apart
 
@@ -62,6 +92,10 @@ make test        # unit tests, then signoff run on every configuration in signof
 Other targets: `make gmid` writes the gm/ID tables of the 5 V devices into `build/gmid/`, `make tank` prints each trim code's capacitance and Q at the slow corner at 2.7 and 5.25 V, `make detector` prints the smallest amplitude that raises the flag, and `make comparator` prints the comparator's switched charge per cycle and its delay.
 
 Every bench is a plain ngspice deck in `bench/` that instantiates `sablo_top` with the bench transformer model (`bench/transformer.spice`). Every start-up begins from a 30 uV seed source in series with the primary. Edge-matched figures come from `sablo/measure.py`, run after the deck.
+
+## Model
+
+`sablo/model.py` predicts the amplitude by describing function. At each corner it sweeps the header and core in DC against a floating differential voltage to 1.3 VDD either way, takes the tank's parallel resistance from an AC run of `sablo_tank` with the transformer at code 2, and solves for the amplitude at which the fundamental of the pair's current times that resistance equals the amplitude, clipped at VCORE. The frequency comes from the same AC run with the biased core added. It runs as the `model` bench, simulates the whole circuit in the same run, and prints the error. Equation (9) of Zhang, Ma and Zhao, "An expression for oscillation amplitude of NMOS/PMOS complementary cross-coupled LC-tank oscillator", section II, is printed beside it as `equation_nine_v`. It reads 3.87 V at tt against 3.06 V on the transistors, because it holds neither the tank loss nor the drain ballast.
 
 ## Documents
 
