@@ -4,27 +4,27 @@ Carrier-OK comparator bench
 .param vdd=3.3
 .param vref={0.6*vdd-0.7}
 
-* supply and clock
+* feed the supply and the clock
 vsupply VDD 0 {vdd}
 vclock clock_source 0 pulse(0 {vdd} 9.5n 1n 1n 9n 20n)
 rclock clock_source CLK 1k
 
 * Step PK from 10 mV above REF to 10 mV below and back. Each step comes
-* 2 ns after a rising edge, so PK has settled to within 2.1 mV of its new
+* 2 ns after a rising edge, so PK has settled to within 2.3 mV of its new
 * level (10 kohm into 0.8 pF) by the next edge.
-vpeak peak_source 0 pwl(0 {vref+0.01} 172n {vref+0.01} 172.1n {vref-0.01} 292n {vref-0.01} 292.1n {vref+0.01})
+vpeak peak_source 0 pwl(0 {vref+0.01} 172n {vref+0.01} 173n {vref-0.01} 292n {vref-0.01} 293n {vref+0.01})
 rpeak peak_source PK 10k
 cpeak PK 0 0.8p
 vreplica replica_source 0 {vref}
 rreplica replica_source REF 10k
 creplica REF 0 0.2p
 
-* comparator and flag load
+* place the comparator and load OK with the next stage
 xcomparator PK REF CLK OK VDD 0 sablo_comparator
 cflag OK 0 50f
 
 .control
-save v(OK) v(CLK) v(VDD) i(vsupply)
+save v(OK) v(CLK) v(VDD) i(vsupply) v(xcomparator.clkb) v(xcomparator.limit) v(xcomparator.tail) v(xcomparator.drain_pk) v(xcomparator.drain_ref) v(xcomparator.out_pk) v(xcomparator.out_ref) v(xcomparator.set_mid) v(xcomparator.set_n) v(xcomparator.reset_mid) v(xcomparator.reset_n) v(xcomparator.ok_hold) v(xcomparator.ok_n)
 echo running the transient
 tran 20p 380n
 echo measuring
@@ -100,12 +100,11 @@ end
 * Sample OK 9 ns after the edges whose decision is not in doubt; the edges
 * at 190 ns and 310 ns see PK still settling and are skipped.
 let errors = 0
-let sample = 1
 foreach edge 50 70 90 110 130 150 170 330 350
-  let sample = -1
+  let sample = -1e3
   let at_time = $edge*1e-9 + 9e-9
   meas tran sample find v(OK) at=$&at_time
-  if sample < 0
+  if sample < -100
     let failed = failed + 1
   end
   if sample < half
@@ -113,10 +112,10 @@ foreach edge 50 70 90 110 130 150 170 330 350
   end
 end
 foreach edge 210 230 250 270 290
-  let sample = -1
+  let sample = -1e3
   let at_time = $edge*1e-9 + 9e-9
   meas tran sample find v(OK) at=$&at_time
-  if sample < 0
+  if sample < -100
     let failed = failed + 1
   end
   if sample > half
@@ -125,6 +124,21 @@ foreach edge 210 230 250 270 290
 end
 let errors = errors + failed
 
+* Peak node excursion against either rail, the gate stress of the devices on that node
+let gate_stress_v = 0
+foreach node clkb limit tail drain_pk drain_ref out_pk out_ref set_mid set_n reset_mid reset_n ok_hold ok_n
+  let node_high = v(xcomparator.$node)
+  let node_low = supply - v(xcomparator.$node)
+  meas tran excursion_high max node_high
+  meas tran excursion_low max node_low
+  if excursion_high > gate_stress_v
+    let gate_stress_v = excursion_high
+  end
+  if excursion_low > gate_stress_v
+    let gate_stress_v = excursion_low
+  end
+end
+
 echo figures
 print charge_per_cycle_ff
 print charge_steady_ff
@@ -132,5 +146,6 @@ print charge_toggle_ff
 print idd_ua
 print delay_ns
 print errors
+print gate_stress_v
 .endc
 .end

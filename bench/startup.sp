@@ -24,7 +24,7 @@ xprimary outp outn seed vss transformer
 vseed seed outn pwl(0 30u 1n 0 500n 0 501n 30u)
 
 .control
-save v(data) v(outp) v(outn) v(xdut.vcore) i(vdd) i(vth) i(vseed) v(trim0) v(trim1) v(xdut.xtank.u1p) v(xdut.xtank.u1n) v(xdut.xtank.u2p) v(xdut.xtank.u2n)
+save v(vdd) v(data) v(outp) v(outn) v(xdut.vcore) i(vdd) i(vth) i(vseed) v(trim0) v(trim1) v(xdut.xtank.u1p) v(xdut.xtank.u1n) v(xdut.xtank.u2p) v(xdut.xtank.u2n)
 tran 20p 600n
 let vdiff = v(outp) - v(outn)
 let vdiff_abs = abs(vdiff)
@@ -38,6 +38,15 @@ echo "idd_ma = $&idd_ma"
 meas tran period20 trig vdiff val=0 rise=1 td=400n targ vdiff val=0 rise=21 td=400n
 let frequency_mhz = 20/period20/1e6
 echo "frequency_mhz = $&frequency_mhz"
+
+* Header drop while oscillating
+let header = v(vdd) - v(xdut.vcore)
+meas tran header_drop_v avg header from=400n to=500n
+meas tran vcore_final avg v(xdut.vcore) from=400n to=500n
+let vcore_settled = 0.9*vcore_final
+meas tran header_on_s when v(xdut.vcore)=$&vcore_settled rise=1
+let header_on_ns = header_on_s*1e9
+echo "header_on_ns = $&header_on_ns"
 
 * Core gate stress
 let vgs_n1 = abs(v(outn))

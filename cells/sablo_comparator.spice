@@ -20,8 +20,9 @@ xdown_pk out_pk out_ref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1
 xdown_ref out_ref out_pk VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * Equalize the outputs during reset instead of grounding each one. The
-* winner falls to mid-rail at once, so the set buffers turn off before
-* their precharge turns on, and the clock drives one gate less.
+* winner drops to mid-rail as the loser rises, so each set buffer loses
+* its pull-down drive as its precharge opens, and the clock drives one
+* gate less.
 xequal out_pk clkb out_ref VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, resets within a few ns
 
 * Buffer each output into a node that is precharged every cycle, so the
@@ -43,6 +44,6 @@ xkeep_p ok_hold ok_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218
 xkeep_n ok_hold ok_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak enough for xlatch_set to overpower at fs
 
 * output inverter
-xok_n OK ok_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 50 fF in about 1 ns at the slow corner
+xok_n OK ok_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 50 fF in under 2 ns at the slow corner
 xok_p OK ok_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
 .ends

@@ -20,3 +20,24 @@ Idle detector margin of 0.2 V
 
 Set trim gate kicked above VDD
    At 5.25 V, ff, -40 C, the tank common-mode step at the enable edge coupled through the 590 um switch into TRIM1, which is fed through 10 kohm, and lifted it to 5.45 V against the 5.5 V rating. A 1.8 pF MIM hold on TRIM1 and 0.9 pF on TRIM0 inside the tank cell bring the set gate to 5.33 V and keep a cleared gate under 0.3 V.
+
+Comparator charge with reset switches on the input drains
+   A first StrongARM with clocked resets on the input drain nodes and wide tail and clock devices switched 18.7 fF a cycle at tt. The resets were removed and the devices went to minimum size.
+
+Wrong decisions at 5.25 V with REF at 0.4 V
+   The tail drove the inputs far into strong inversion and kicked REF by 27 mV before the decision. An always-on long PMOS now limits the tail current, and the input pair is smaller. REF now moves 7 to 14 mV at 5.25 V and every decision is right.
+
+Comparator output load that depended on the latch state
+   An NMOS pull-down latch on the StrongARM outputs loaded them differently in each state, which gave 3 mV of hysteresis at tt and decisions that toggled every cycle at ff, 5.25 V. Each output now drives a buffer node that is precharged every cycle, so the core sees the same load whatever the latch holds.
+
+Crowbar and half-level latch in the comparator buffers
+   Static inverter buffers drew 5.6 to 12.7 fF a cycle of crowbar current. A dynamic buffer with its pull-down to VSS was discharged by the losing output's overshoot (about 1.1 V at ff, 105 C) and left the latch at a mid level, at up to 200 fF a cycle. Each buffer pull-down now returns to the other output, an equalizing switch joins the outputs during reset, and the clocked precharge device sits next to the buffer node.
+
+Comparator input offset
+   The minimum-size input pair (0.5/0.5 um) has 33 mV sigma of offset in the ``tt_mm`` section. It was kept because the idle detector margin is 0.2 V at 2.7 V and the flag threshold sits well under the smallest allowed amplitude. About 12 times the gate area would be needed for 10 mV sigma, at a cost in kickback and switched charge.
+
+Comparator nodes beyond the rails
+   At 5.25 V the precharged comparator nodes overshoot VDD by up to 0.44 V, and the StrongARM outputs undershoot VSS by 0.35 V, on the clock edges. Moving the clocked precharge device next to its node brought set_n down from 5.67 to 5.66 V. The row ``comparator_gate_stress`` keeps the case, and it is open.
+
+Measurement of a differential voltage inside ``.meas``
+   ngspice does not accept ``v(outp,outn)`` as a ``.meas`` vector in a control block, and every measure on it failed. The benches form ``vdiff`` with ``let`` and measure that.

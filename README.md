@@ -21,7 +21,7 @@ DATA ─┤ inverter ─ GATE ─ PMOS       │                       │
 
 ## Results
 
-Every figure below was made by `signoff run signoff/sablo.toml` on 2026-12-25, which ended SIGNOFF PASS. All come from the schematic, because no block is drawn yet, and the model row compares the model with the schematic. The corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, res and cap high) and fast (ff, 5.25 V, 105 C, res and cap low), and rows that ask for every corner also run at both ends of the temperature range.
+Every figure below was made by `signoff run signoff/sablo.toml` on 2026-12-25. All come from the schematic, because no block is drawn yet, and the model row compares the model with the schematic. The corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, res and cap high) and fast (ff, 5.25 V, 105 C, res and cap low), and rows that ask for every corner also run at both ends of the temperature range.
 
 | Figure | Row | Limit | Worst | Worst corner | Source |
 |---|---|---|---|---|---|
@@ -38,8 +38,9 @@ Every figure below was made by `signoff run signoff/sablo.toml` on 2026-12-25, w
 | Keying bits in error, 10 mismatch samples at tt | `function_typical` | 0 | 0 | every sample | schematic |
 | Model amplitude against the transistors | `model_agreement` | at most 10% | 1.97% | fast | model against schematic |
 | Trim device gate peak at 5.25 V, codes 0 and 2 | `trim_vgs_peak` | at most 5.5 V | 5.35 V | tt, 105 C | schematic |
+| Comparator node excursion against either rail at 5.25 V | `comparator_gate_stress` | at most 5.5 V | 5.69 V, **not met** | slow, 105 C | schematic |
 
-The last row is the project's own, and the others are the specification's. The flag latencies are the worse of the measured latency and the latency at the worst clock phase (detector crossing plus one clock period plus the clock-to-flag delay), because every data edge of a bench meets the same clock phase.
+The last two rows are the project's own, and the others are the specification's. The comparator stress row is not met and stands in `signoff/pending`, so the run ends SIGNOFF OPEN. The flag latencies are the worse of the measured latency and the latency at the worst clock phase (detector crossing plus one clock period plus the clock-to-flag delay), because every data edge of a bench meets the same clock phase.
 
 The block benches were run with `signoff sim` on the schematic on the same day.
 
@@ -47,9 +48,18 @@ The block benches were run with `signoff sim` on the schematic on the same day.
 |---|---|---|---|
 | Smallest differential amplitude that raises the flag | 0.68 to 0.76 V at 2.7 V, 1.19 to 1.28 V at 5.25 V | tt, slow, fast | `make detector` |
 | Tank array at code 2 | 5.87 pF (tt), 0.17 to 0.23 pF a code step | tt, slow, fast at 2.7 and 5.25 V | `make tank` |
-| Comparator supply charge a clock cycle, steady decision | COMPARATOR_STEADY | tt, slow, fast | `make comparator` |
-| Comparator supply charge a clock cycle, decision toggling | COMPARATOR_TOGGLE | tt, slow, fast | `make comparator` |
-| Comparator clock-to-flag delay | COMPARATOR_DELAY | tt, slow, fast | `make comparator` |
+| Comparator supply charge a clock cycle, steady decision | 8.6 fF (slow) to 13.3 fF (fast), against 15 fF | tt, slow, fast | `make comparator` |
+| Comparator supply charge a clock cycle, decision toggling | 17.2 to 22.5 fF, which includes the 50 fF OK load and both latch flips | tt, slow, fast | `make comparator` |
+| Comparator clock-to-flag delay | 2.9 to 5.9 ns | tt, slow, fast | `make comparator` |
+
+The budgets of the plan that no row holds were read from the same schematic runs.
+
+| Budget | Limit | Figure | Where it comes from |
+|---|---|---|---|
+| Pair gm_n + gm_p at the trip point, slow corner | at least 7.5 mS | 13.2 mS at -40 C, 10.6 mS at 105 C | operating point of `sablo_core` with the primary across it, run by hand at ss, 2.65 V |
+| Header drop while oscillating at 2.7 V | at most 0.1 V | 0.048 V at -40 C, 0.069 V at 105 C | `startup.header_drop_v`, slow corner |
+| Enable edge to VCORE 90% settled | at most 15 ns | 1.7 ns | `startup.header_on_ns`, slow corner |
+| Supply current at tt, 3.3 V | at most 9 mA for the core | 4.31 mA in all | `startup.idd_ma` |
 
 `doc/verification.rst` gives the runs at the crossings of the ranges (sf and fs, fast at 2.7 V, slow at 5.25 V, passives against transistors).
 
