@@ -27,7 +27,9 @@ detector:
 	$(SIGNOFF) sim signoff/sablo.toml detector --corner tt,slow,fast --at vdd=2.7,5.25
 
 comparator:
-	$(SIGNOFF) sim signoff/sablo.toml comparator --corner tt,slow,fast
+	$(SIGNOFF) sim signoff/sablo.toml comparator --corner tt --at vdd=3.3 --at temp=27
+	$(SIGNOFF) sim signoff/sablo.toml comparator --corner slow --at vdd=2.7 --at temp=-40
+	$(SIGNOFF) sim signoff/sablo.toml comparator --corner fast --at vdd=5.25 --at temp=105
 
 unit:
 	$(PYTHON) -m pytest -v tests

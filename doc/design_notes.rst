@@ -16,7 +16,7 @@ PK charged too slowly
    With 10 um tank diodes PK took 7.7 ns to reach 95% of its step at the slow corner, 105 C, with 1.8 V of amplitude. The diodes are now 16 um.
 
 Idle detector margin of 0.2 V
-   With the replica at the tank diodes' current density, an idle PK (carrier absent, nodes at VCORE/2) sits only 0.2 V below REF at 2.7 V, because body effect lets PK follow about 0.75 of the tank common mode. A replica run at 1/29 of the density restored 0.3 V but raised the flag threshold to 1.7 V of differential amplitude at 5.25 V, 105 C, too close to the 1.8 V limit. The matched replica was kept, since 0.2 V is ten times the comparator offset, and its flag threshold is 0.68 to 0.76 V at 2.7 V and 1.19 to 1.28 V at 5.25 V (``detector`` bench, schematic, tt, slow and fast corners).
+   With the replica at the tank diodes' current density, an idle PK (carrier absent, nodes at VCORE/2) sits only 0.2 V below REF at 2.7 V, because body effect lets PK follow about 0.75 of the tank common mode. A replica run at 1/29 of the density restored 0.3 V but raised the flag threshold to 1.7 V of differential amplitude at 5.25 V, 105 C, too close to the 1.8 V limit. The matched replica was kept, since 0.2 V is six times the comparator offset sigma (33 mV), and its flag threshold is 0.68 to 0.76 V at 2.7 V and 1.19 to 1.28 V at 5.25 V (``detector`` bench, schematic, tt, slow and fast corners).
 
 Set trim gate kicked above VDD
    At 5.25 V, ff, -40 C, the tank common-mode step at the enable edge coupled through the 590 um switch into TRIM1, which is fed through 10 kohm, and lifted it to 5.45 V against the 5.5 V rating. A 1.8 pF MIM hold on TRIM1 and 0.9 pF on TRIM0 inside the tank cell bring the set gate to 5.33 V and keep a cleared gate under 0.3 V.
@@ -37,7 +37,11 @@ Comparator input offset
    The minimum-size input pair (0.5/0.5 um) has 33 mV sigma of offset in the ``tt_mm`` section. It was kept because the idle detector margin is 0.2 V at 2.7 V and the flag threshold sits well under the smallest allowed amplitude. About 12 times the gate area would be needed for 10 mV sigma, at a cost in kickback and switched charge.
 
 Comparator nodes beyond the rails
-   At 5.25 V the precharged comparator nodes overshoot VDD by up to 0.44 V, and the StrongARM outputs undershoot VSS by 0.35 V, on the clock edges. Moving the clocked precharge device next to its node brought set_n down from 5.67 to 5.66 V. The row ``comparator_gate_stress`` keeps the case, and it is open.
+   At 5.25 V the precharged comparator nodes overshoot VDD and the StrongARM outputs undershoot VSS on the clock edges, because the 1 ns clock edge couples through the gate overlap of the clocked devices into nodes that nothing holds at that moment. The row ``comparator_gate_stress`` keeps the case, and it is open. The attempts so far:
+
+   1. Moving the clocked precharge device next to its node brought set_n from 5.67 to 5.66 V (before the comparator had estimated wiring).
+   2. Adding the estimated wiring (0.5 fF on each inner node, 1 fF on OK) damped every node, and the worst excursion fell from 5.69 to 5.65 V (slow, 105 C). It raised the steady switched charge at the fast corner from 13.3 to 15.6 fF a cycle and the keyed-off current from 3.84 to 4.47 uA.
+   3. A clock inverter of L 0.5 um in place of 2 um held clkb at the rail, but the worst node moved to out_pk and set_n at 5.61 V and the crowbar raised the steady charge to 18 to 22 fF a cycle. It was taken back.
 
 Measurement of a differential voltage inside ``.meas``
    ngspice does not accept ``v(outp,outn)`` as a ``.meas`` vector in a control block, and every measure on it failed. The benches form ``vdiff`` with ``let`` and measure that.

@@ -41,7 +41,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - The comparator's switched charge differed by a factor of 120 between the enabled and keyed-off budgets.
      - medium
      - One figure, at most 15 fF x VDD per cycle, in both budgets.
-     - ``comparator`` bench, figure ``charge_per_cycle_ff`` (``make comparator``).
+     - ``comparator`` bench, figures ``charge_steady_ff`` and ``charge_per_cycle_ff`` (``make comparator``). The steady figure is 15.6 fF at the fast corner, over the budget, and stands in ``signoff/pending``.
    * - 7
      - A threshold at 0.65 VDD needs 1.9 V of amplitude at 5.25 V, more than the 1.8 V limit.
      - low

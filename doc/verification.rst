@@ -72,4 +72,4 @@ The ``detector`` bench ran at tt, slow and fast at 2.7 and 5.25 V. The smallest 
 
 The ``comparator`` bench ran at tt, slow and fast (``make comparator``), and by hand at tt, ss, ff, sf and fs, at -40, 27 and 105 C and at 2.7, 3.3 and 5.25 V. It decided correctly at every one of those 45 points, and its worst clock-to-flag delay was 7.7 ns (ss, 2.7 V, 105 C). A further 540 hand runs started each decision from the wrong latch state with REF at 0.4 V, at the bench level and at VDD - 1.6 V, and PK 10 mV either side, at 0 V and at VDD - 0.5 V. Only the first decision after the operating point at ss, 105 C, 2.7 V came late (9.6 ns). Ten mismatch samples of the ``tt_mm`` section at 3.3 V gave an input offset of -18.6 mV mean and 33 mV sigma (-65 to +29 mV), and the ``function_typical`` row passes over its own ten samples.
 
-The comparator's nodes overshoot the rails on the clock edges at 5.25 V (row ``comparator_gate_stress``, 5.65 to 5.69 V against 5.5 V). That row is open and stands in ``signoff/pending``.
+The comparator's nodes overshoot the rails on the clock edges at 5.25 V (row ``comparator_gate_stress``, 5.56 to 5.65 V against 5.5 V). That row is open and stands in ``signoff/pending``.

@@ -33,12 +33,12 @@ Every figure below was made by `signoff run signoff/sablo.toml` on 2026-12-25. A
 | Flag fall after the off edge, worst clock phase | `flag_latency_off` | at most 250 ns | 99.3 ns | slow, -40 C | schematic |
 | Frequency pushing, 2.7 to 5.25 V, 27 C | `pushing` | at most 4% | 0.35% | fast | schematic |
 | Enabled supply current, 3.3 V, 27 C, tt | `idd_enabled` | at most 10 mA | 4.31 mA | tt | schematic |
-| Disabled supply current, 5.25 V, 105 C, ff (stretch) | `idd_disabled` | at most 5 uA | 3.84 uA | fast | schematic |
+| Disabled supply current, 5.25 V, 105 C, ff (stretch) | `idd_disabled` | at most 5 uA | 4.47 uA | fast | schematic |
 | Keying bits in error, every corner, -40 and 105 C | `function` | 0 | 0 | every corner | schematic |
 | Keying bits in error, 10 mismatch samples at tt | `function_typical` | 0 | 0 | every sample | schematic |
 | Model amplitude against the transistors | `model_agreement` | at most 10% | 1.97% | fast | model against schematic |
 | Trim device gate peak at 5.25 V, codes 0 and 2 | `trim_vgs_peak` | at most 5.5 V | 5.35 V | tt, 105 C | schematic |
-| Comparator node excursion against either rail at 5.25 V | `comparator_gate_stress` | at most 5.5 V | 5.69 V, **not met** | slow, 105 C | schematic |
+| Comparator node excursion against either rail at 5.25 V | `comparator_gate_stress` | at most 5.5 V | 5.65 V, **not met** | slow, 105 C | schematic |
 
 The last two rows are the project's own, and the others are the specification's. The comparator stress row is not met and stands in `signoff/pending`, so the run ends SIGNOFF OPEN. The flag latencies are the worse of the measured latency and the latency at the worst clock phase (detector crossing plus one clock period plus the clock-to-flag delay), because every data edge of a bench meets the same clock phase.
 
@@ -48,9 +48,9 @@ The block benches were run with `signoff sim` on the schematic on the same day.
 |---|---|---|---|
 | Smallest differential amplitude that raises the flag | 0.68 to 0.76 V at 2.7 V, 1.19 to 1.28 V at 5.25 V | tt, slow, fast | `make detector` |
 | Tank array at code 2 | 5.87 pF (tt), 0.17 to 0.23 pF a code step | tt, slow, fast at 2.7 and 5.25 V | `make tank` |
-| Comparator supply charge a clock cycle, steady decision | 8.6 fF (slow) to 13.3 fF (fast), against 15 fF | tt, slow, fast | `make comparator` |
-| Comparator supply charge a clock cycle, decision toggling | 17.2 to 22.5 fF, which includes the 50 fF OK load and both latch flips | tt, slow, fast | `make comparator` |
-| Comparator clock-to-flag delay | 2.9 to 5.9 ns | tt, slow, fast | `make comparator` |
+| Comparator supply charge a clock cycle, steady decision | 10.2 fF (slow) to 15.6 fF (fast), against a 15 fF budget that the fast corner misses by 0.6 fF | tt 3.3 V, slow 2.7 V, fast 5.25 V | `make comparator` |
+| Comparator supply charge a clock cycle, decision toggling | 19.2 to 25.1 fF, which includes the 50 fF OK load and both latch flips | tt 3.3 V, slow 2.7 V, fast 5.25 V | `make comparator` |
+| Comparator clock-to-flag delay | 3.2 to 6.4 ns | tt 3.3 V, slow 2.7 V, fast 5.25 V | `make comparator` |
 
 The budgets of the plan that no row holds were read from the same schematic runs.
 
