@@ -1,7 +1,7 @@
 Verification beyond sign-off
 ============================
 
-The sign-off run holds every row at the tt, slow and fast corners. Before those corners count as closed, the shortest bench of each block was also run once at the crossings that the specification's ranges allow. Every figure below comes from the schematic (no layout is drawn yet). The runs were made on 2026-12-25 with the cells as committed with this page.
+The sign-off run holds every row at the tt, slow and fast corners. Before those corners count as closed, the shortest bench of each block was also run once at the crossings that the specification's ranges allow. Every figure below comes from the schematic (no layout is drawn yet). The runs were made on 2026-12-25, before the comparator got its estimated wiring (0.5 fF on each inner node), which moved the sign-off flag latencies by less than 0.6 ns. They were not repeated after that change.
 
 Whole circuit
 -------------

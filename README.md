@@ -29,8 +29,8 @@ Every figure below was made by `signoff run signoff/sablo.toml` on 2026-12-25. A
 | Differential peak amplitude, every corner, -40 and 105 C | `amplitude` | at least 1.8 V | 2.26 V | slow, 105 C | schematic |
 | Peak abs(Vgs) of a core device at 5.25 V | `vgs_peak` | at most 5.5 V | 5.26 V | fast, -40 C | schematic |
 | Enable edge to 90% of final amplitude | `startup_time` | at most 150 ns | 54.8 ns | slow, 105 C | schematic |
-| Flag rise after the on edge, worst clock phase | `flag_latency_on` | at most 250 ns | 72.5 ns | slow, 105 C | schematic |
-| Flag fall after the off edge, worst clock phase | `flag_latency_off` | at most 250 ns | 99.3 ns | slow, -40 C | schematic |
+| Flag rise after the on edge, worst clock phase | `flag_latency_on` | at most 250 ns | 73.1 ns | slow, 105 C | schematic |
+| Flag fall after the off edge, worst clock phase | `flag_latency_off` | at most 250 ns | 99.7 ns | slow, -40 C | schematic |
 | Frequency pushing, 2.7 to 5.25 V, 27 C | `pushing` | at most 4% | 0.35% | fast | schematic |
 | Enabled supply current, 3.3 V, 27 C, tt | `idd_enabled` | at most 10 mA | 4.31 mA | tt | schematic |
 | Disabled supply current, 5.25 V, 105 C, ff (stretch) | `idd_disabled` | at most 5 uA | 4.47 uA | fast | schematic |
