@@ -46,6 +46,7 @@ xkeep_n ok_hold ok_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=3 ad=0.1218 a
 * output inverter
 xok_n OK ok_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 50 fF in under 2 ns at the slow corner
 xok_p OK ok_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
+
 * Estimated wiring
 cwire_clkb clkb VSS 0.5f
 cwire_tail tail VSS 0.5f

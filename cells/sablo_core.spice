@@ -14,7 +14,7 @@ xmp1 drainp OUTN VCORE VCORE sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 nf=32 ad=4
 xmp2 drainn OUTP VCORE VCORE sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 nf=32 ad=48 as=51 pd=179.2 ps=190.4
 
 * Drain ballast
-* Two 5.73 um heads in parallel make about 79 ohm a side. In triode at high supply this adds to the
+* Two 5.73 um wide resistors in parallel make 79 ohm a side (tt, operating point). In triode at high supply this adds to the
 * bridge resistance and holds the node peak under 5.3 V, while in saturation it costs no gm.
 xrbp1 drainp OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=1.5
 xrbp2 drainp OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=1.5

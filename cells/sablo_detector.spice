@@ -10,7 +10,7 @@ xcpk PK VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, 80 ns droop with xrpk
 
 * build the reference
 xmr VTH VTH REF VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ 1/8 of one tank diode at 1/8 of its half of the PK droop current, so the same density
-xrref REF VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3215.3 $ 3.2 Mohm, 16 times xrpk, keeps VTH current under 0.83 uA at 5.25 V with res low
+xrref REF VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3215.3 $ 3.2 Mohm, 16 times xrpk, keeps VTH current at 0.73 uA at 5.25 V at the fast corner, res low
 xcref REF VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, absorbs comparator kickback only
 
 * add estimated wiring

@@ -5,7 +5,7 @@
 * Gate driver
 * Pull-down is the turn-on edge: 4 um discharges the header gate in about 2 ns
 xmdn GATE DATA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.4 as=2.4 pd=9.2 ps=9.2
-xmdp GATE DATA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2.4 as=4.8 pd=9.2 ps=18.4
+xmdp GATE DATA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2.4 as=4.8 pd=9.2 ps=18.4 $ turn-off edge, twice the NMOS width for the weaker PMOS
 
 * Header switch
 * Triode at VSG 2.7 V, ss -40C (89 uA/um at 1.35 V in the L 0.5 table): 400 um drops 0.05 V cold
