@@ -2,9 +2,11 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+STUDIES := signoff/studies/sablo_studies.toml
+PACKAGE := --at package_nh=1 --at package_ohm=0.5
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gmid startup tank detector comparator unit test clean
+.PHONY: all gmid startup supply tank detector comparator crossings mismatch unit test clean
 
 all: gmid
 
@@ -18,6 +20,10 @@ build/gmid/nfet_L0.5_ss_m40C.csv: sablo/gmid.py
 startup:
 	$(SIGNOFF) sim signoff/sablo.toml startup --corner tt
 
+# Start-up and keying with VDD through a 1 nH, 0.5 ohm package
+supply:
+	$(SIGNOFF) sim signoff/sablo.toml startup keying --corner slow,fast --at temp=-40,105 $(PACKAGE) --samples 0
+
 # Tank codes at the slow corner, both supply ends
 tank:
 	$(SIGNOFF) sim signoff/sablo.toml tank --corner slow --at vdd=2.7,5.25
@@ -30,6 +36,17 @@ comparator:
 	$(SIGNOFF) sim signoff/sablo.toml comparator --corner tt --at vdd=3.3 --at temp=27
 	$(SIGNOFF) sim signoff/sablo.toml comparator --corner slow --at vdd=2.7 --at temp=-40
 	$(SIGNOFF) sim signoff/sablo.toml comparator --corner fast --at vdd=5.25 --at temp=105
+
+# Crossings of the ranges, outside sign-off
+crossings:
+	$(SIGNOFF) sim $(STUDIES) startup keying --corner sf,fs,slow_passives_low,fast_passives_high --at vdd=2.7,5.25 --at temp=-40,105 --samples 0
+	$(SIGNOFF) sim $(STUDIES) startup keying --corner fast_low_supply,slow_high_supply --at temp=-40,105 --samples 0
+	$(SIGNOFF) sim $(STUDIES) tank detector comparator --corner sf,fs,slow_passives_low,fast_passives_high --at vdd=2.7,5.25 --at temp=-40,105 --samples 0
+
+# Thirty mismatch samples of keying and of the comparator offset
+mismatch:
+	$(SIGNOFF) sim $(STUDIES) keying --corner slow,fast --samples 30
+	$(SIGNOFF) sim $(STUDIES) offset --corner tt,slow,fast --samples 30
 
 unit:
 	$(PYTHON) -m pytest -v tests

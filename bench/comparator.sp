@@ -1,5 +1,4 @@
 Carrier-OK comparator bench
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/sablo_comparator.spice
 .param vdd=3.3
 .param vref={0.6*vdd-0.7}
@@ -9,22 +8,27 @@ vsupply VDD 0 {vdd}
 vclock clock_source 0 pulse(0 {vdd} 9.5n 1n 1n 9n 20n)
 rclock clock_source CLK 1k
 
-* Step PK from 10 mV above REF to 10 mV below and back. Each step comes
-* 2 ns after a rising edge, so PK has settled to within 2.3 mV of its new
-* level (10 kohm into 0.8 pF) by the next edge.
-vpeak peak_source 0 pwl(0 {vref+0.01} 172n {vref+0.01} 173n {vref-0.01} 292n {vref-0.01} 293n {vref+0.01})
+* Step PK from 10 mV above REF to 10 mV below and back. PK and REF are
+* loaded as the detector loads them (hold capacitors with wiring, droop
+* resistors), and each source is raised by its divider so that the level
+* is right. Each step comes 2 ns after a rising edge, so PK has settled to
+* within 0.1 mV of its new level (10 kohm into 0.41 pF) by the next edge.
+.param peak_divider={1 + 10k/200k} replica_divider={1 + 10k/3.2meg}
+vpeak peak_source 0 pwl(0 {(vref+0.01)*peak_divider} 172n {(vref+0.01)*peak_divider} 173n {(vref-0.01)*peak_divider} 292n {(vref-0.01)*peak_divider} 293n {(vref+0.01)*peak_divider})
 rpeak peak_source PK 10k
-cpeak PK 0 0.8p
-vreplica replica_source 0 {vref}
+cpeak PK 0 0.41p
+rdroop PK 0 200k
+vreplica replica_source 0 {vref*replica_divider}
 rreplica replica_source REF 10k
-creplica REF 0 0.2p
+creplica REF 0 0.21p
+rreplica_droop REF 0 3.2meg
 
 * place the comparator and load OK with the next stage
 xcomparator PK REF CLK OK VDD 0 sablo_comparator
 cflag OK 0 50f
 
 .control
-save v(OK) v(CLK) v(VDD) i(vsupply) v(xcomparator.clkb) v(xcomparator.limit) v(xcomparator.tail) v(xcomparator.drain_pk) v(xcomparator.drain_ref) v(xcomparator.out_pk) v(xcomparator.out_ref) v(xcomparator.set_mid) v(xcomparator.set_n) v(xcomparator.reset_mid) v(xcomparator.reset_n) v(xcomparator.ok_hold) v(xcomparator.ok_n)
+save v(OK) v(CLK) v(VDD) v(PK) v(REF) i(vsupply) v(xcomparator.clkb) v(xcomparator.limit) v(xcomparator.tail) v(xcomparator.drain_pk) v(xcomparator.drain_ref) v(xcomparator.out_pk) v(xcomparator.out_ref) v(xcomparator.set_mid) v(xcomparator.set_n) v(xcomparator.reset_mid) v(xcomparator.reset_n) v(xcomparator.ok_hold) v(xcomparator.ok_n)
 echo running the transient
 tran 20p 380n
 echo measuring
@@ -124,20 +128,49 @@ foreach edge 210 230 250 270 290
 end
 let errors = errors + failed
 
-* Peak node excursion against either rail, the gate stress of the devices on that node
-let gate_stress_v = 0
+* Oxide stress of every device
+* Each device is listed by its gate, drain, source and body node, and its
+* figure is the largest abs(Vgs), abs(Vgd) or abs(Vgb) over the whole run,
+* first clock edges included.
+let n_vdd = v(VDD)
+let n_vss = 0*v(VDD)
+let n_clk = v(CLK)
+let n_pk = v(PK)
+let n_ref = v(REF)
+let n_ok = v(OK)
 foreach node clkb limit tail drain_pk drain_ref out_pk out_ref set_mid set_n reset_mid reset_n ok_hold ok_n
-  let node_high = v(xcomparator.$node)
-  let node_low = supply - v(xcomparator.$node)
-  meas tran excursion_high max node_high
-  meas tran excursion_low max node_low
-  if excursion_high > gate_stress_v
-    let gate_stress_v = excursion_high
-  end
-  if excursion_low > gate_stress_v
-    let gate_stress_v = excursion_low
-  end
+  let n_{$node} = v(xcomparator.$node)
 end
+set devices = ( clk_n clk_p limit tail in_pk in_ref up_pk up_ref down_pk down_ref equal set_up set_pre set_down reset_up reset_pre reset_down latch_set latch_reset hold_p hold_n keep_p keep_n ok_n ok_p )
+set gates = ( clk clk vss clkb pk ref out_ref out_pk out_ref out_pk clkb out_ref clk out_ref out_pk clk out_pk set_n reset_n ok_hold ok_hold ok_n ok_n ok_n ok_n )
+set drains = ( clkb clkb limit tail drain_pk drain_ref out_pk out_ref out_pk out_ref out_pk set_mid set_n set_n reset_mid reset_n reset_n ok_hold ok_n ok_n ok_n ok_hold ok_hold ok ok )
+set sources = ( vss vdd vdd limit tail tail drain_pk drain_ref vss vss out_ref vdd set_mid out_pk vdd reset_mid out_ref vdd vdd vdd vss vdd vss vss vdd )
+set bodies = ( vss vdd vdd vdd vdd vdd vdd vdd vss vss vss vdd vdd vss vdd vdd vss vdd vdd vdd vss vdd vss vss vdd )
+let gate_stress_v = 0
+set worst_device = none
+let index = 1
+while index <= 25
+  set gate = $gates[$&index]
+  set drain = $drains[$&index]
+  set source = $sources[$&index]
+  set body = $bodies[$&index]
+  let across_drain = vecmax(abs(n_{$gate} - n_{$drain}))
+  let across_source = vecmax(abs(n_{$gate} - n_{$source}))
+  let across_body = vecmax(abs(n_{$gate} - n_{$body}))
+  let device_stress = across_drain
+  if across_source > device_stress
+    let device_stress = across_source
+  end
+  if across_body > device_stress
+    let device_stress = across_body
+  end
+  if device_stress > gate_stress_v
+    let gate_stress_v = device_stress
+    set worst_device = $devices[$&index]
+  end
+  let index = index + 1
+end
+echo "worst oxide stress on x$worst_device"
 
 echo figures
 print charge_per_cycle_ff

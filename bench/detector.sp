@@ -1,7 +1,8 @@
 * SABLO peak detector testbench
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/sablo_detector.spice
+.include ../cells/sablo_header.spice
+.include ../cells/sablo_core.spice
 
 .param vdd=3.3
 .param tidle=200n tramp=3u amplitude=3
@@ -11,11 +12,20 @@
 vvth vth_drive 0 {0.6*vdd}
 rvth vth_drive vth 1k
 
+* find the tank common mode
+* An enabled core that has not started sits at the trip point of its
+* cross-coupled inverters, which the header and core set here with both
+* tank nodes joined. The carrier is centred there, as on the chip.
+vsupply vdd 0 {vdd}
+vdata data 0 {vdd}
+xheader vdd vcore data 0 sablo_header
+xcore vcore trip trip 0 sablo_core
+
 * ramp the carrier amplitude
 * The differential peak amplitude grows linearly from zero at tidle to
-* amplitude at tidle + tramp, around a common mode of vdd/2.
-bcarrierp outp_drive 0 v = {vdd/2 + 0.5*amplitude*max(time - tidle, 0)/tramp*sin(2*pi*300e6*time)}
-bcarriern outn_drive 0 v = {vdd/2 - 0.5*amplitude*max(time - tidle, 0)/tramp*sin(2*pi*300e6*time)}
+* amplitude at tidle + tramp, around the trip-point common mode.
+bcarrierp outp_drive 0 v = v(trip) + {0.5*amplitude/tramp}*max(time - {tidle}, 0)*sin({2*pi*300e6}*time)
+bcarriern outn_drive 0 v = v(trip) - {0.5*amplitude/tramp}*max(time - {tidle}, 0)*sin({2*pi*300e6}*time)
 rsourcep outp_drive outp 10
 rsourcen outn_drive outn 10
 
@@ -26,7 +36,7 @@ ccomparatorref ref 0 10f
 
 .control
 echo "running the carrier ramp"
-save v(pk) v(ref) i(vvth)
+save v(pk) v(ref) i(vvth) v(trip)
 tran 50p $&tstop 0 50p
 
 * measure the idle margin before the carrier starts
@@ -56,6 +66,7 @@ if ivth > 1e8
 end
 let replica_ua = -ivth*1e6
 let idle_margin_v = margin_idle
+meas tran common_mode_v avg v(trip) from=0 to=$&tidle
 print idle_margin_v flag_amplitude_v replica_ua
 .endc
 

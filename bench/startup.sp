@@ -3,8 +3,17 @@ SABLO start-up from the enable edge
 .include transformer.spice
 .param vdd=3.3 code=2
 
-* Supply and chip-side inputs
-vdd vdd 0 {vdd}
+* Supply, through the package model
+* The package and the chip decoupling are zero here unless a run sets them
+* (make supply), so the supply is then ideal.
+.param package_nh=0 package_ohm=0 decoupling_pf=0 decoupling_ohm=0.2
+vdd vdd_board 0 {vdd}
+rpackage vdd_board vdd_package {max(package_ohm, 1e-6)}
+lpackage vdd_package vdd {package_nh*1e-9}
+cdecoupling vdd decoupling_esr {decoupling_pf*1e-12}
+rdecoupling decoupling_esr vss {decoupling_ohm}
+
+* Chip-side inputs
 vss vss 0 0
 vdata data_source 0 pwl(0 0 1n {vdd} 500n {vdd} 501n 0)
 rdata data_source data 1k
@@ -24,7 +33,7 @@ xprimary outp outn seed vss transformer
 vseed seed outn pwl(0 30u 1n 0 500n 0 501n 30u)
 
 .control
-save v(vdd) v(data) v(outp) v(outn) v(xdut.vcore) i(vdd) i(vth) i(vseed) v(trim0) v(trim1) v(xdut.xtank.u1p) v(xdut.xtank.u1n) v(xdut.xtank.u2p) v(xdut.xtank.u2n)
+save v(vdd) v(vdd_board) v(data) v(outp) v(outn) v(xdut.vcore) i(vdd) i(vth) i(vseed) v(trim0) v(trim1) v(xdut.xtank.u1p) v(xdut.xtank.u1n) v(xdut.xtank.u2p) v(xdut.xtank.u2n)
 tran 20p 600n
 let vdiff = v(outp) - v(outn)
 let vdiff_abs = abs(vdiff)
@@ -39,6 +48,18 @@ meas tran period20 trig vdiff val=0 rise=1 td=400n targ vdiff val=0 rise=21 td=4
 let frequency_mhz = 20/period20/1e6
 echo "frequency_mhz = $&frequency_mhz"
 
+* Supply current at the enable edge and droop at the IP's pin
+meas tran idd_peak max supply from=0 to=500n
+let idd_peak_ma = idd_peak*1e3
+echo "idd_peak_ma = $&idd_peak_ma"
+meas tran idd_start avg supply from=1n to=21n
+let idd_start_ma = idd_start*1e3
+echo "idd_start_ma = $&idd_start_ma"
+meas tran vdd_low min v(vdd) from=0 to=600n
+meas tran vdd_board_level max v(vdd_board)
+let vdd_droop_mv = (vdd_board_level - vdd_low)*1e3
+echo "vdd_droop_mv = $&vdd_droop_mv"
+
 * Header drop while oscillating
 let header = v(vdd) - v(xdut.vcore)
 meas tran header_drop_v avg header from=400n to=500n
@@ -47,6 +68,15 @@ let vcore_settled = 0.9*vcore_final
 meas tran header_on_s when v(xdut.vcore)=$&vcore_settled rise=1
 let header_on_ns = header_on_s*1e9
 echo "header_on_ns = $&header_on_ns"
+
+* Lowest tank node, both edges
+meas tran low_p min v(outp)
+meas tran low_n min v(outn)
+let tank_low_v = low_p
+if low_n < tank_low_v
+  let tank_low_v = low_n
+end
+echo "tank_low_v = $&tank_low_v"
 
 * Core gate stress
 let vgs_n1 = abs(v(outn))

@@ -1,7 +1,7 @@
 * SABLO tank array AC testbench
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/sablo_tank.spice
+.include transformer.spice
 
 .param vdd=3.3
 .param bit0=0 bit1=0
@@ -23,13 +23,9 @@ rbiasn cm cmn 1k
 lchokep cmp outp 100u
 lchoken cmn outn 100u
 
-* model the bench transformer
-lprimary outp outn 45n
-rloss outp outn 850
-lsecondary secondary 0 45n
-kcoupling lprimary lsecondary 0.7
-rsecondary secondary 0 100k
-csecondary secondary 0 0.2p
+* load the tank with the bench transformer
+xprimary outp outn seed 0 transformer
+vseed seed outn 0
 
 * drive the tank differentially
 itest outn outp dc 0 ac 1

@@ -38,18 +38,11 @@ def fundamental(voltage, current, amplitude):
     return float(np.trapezoid(drive * np.cos(theta), theta) / np.pi)
 
 
-def amplitude(voltage, current, resistance, supply):
-    """Amplitude at which the fundamental current times the tank resistance equals the amplitude, clipped at the supply."""
-    if supply is None or not math.isfinite(supply) or supply <= 0:
-        raise ModelError(f"the core supply must be a positive voltage, not {supply!r}")
+def unclipped_amplitude(voltage, current, resistance):
+    """Amplitude at which the fundamental current times the tank resistance equals the amplitude, or inf past the sweep."""
     if not resistance > 0:
         raise ModelError(f"the tank resistance must be positive, not {resistance!r}")
-    voltage = np.asarray(voltage, float)
-    current = np.asarray(current, float)
-    order = np.argsort(voltage)
-    voltage, current = voltage[order], current[order]
-    if len(voltage) < 5 or not (np.all(np.isfinite(voltage)) and np.all(np.isfinite(current))):
-        raise ModelError("the I-V sweep has too few or non-finite points")
+    voltage, current = sorted_curve(voltage, current)
     reach = min(voltage.max(), -voltage.min())
 
     # Find where the loop gain falls through one, from the smallest amplitude up
@@ -62,12 +55,74 @@ def amplitude(voltage, current, resistance, supply):
         return 0.0
     crossing = next((index for index, value in enumerate(values) if value <= 0), None)
     if crossing is None:
-        return float(supply)
+        return math.inf
     low, high = grid[crossing - 1], grid[crossing]
     for _ in range(60):
         middle = 0.5 * (low + high)
         low, high = (middle, high) if excess(middle) > 0 else (low, middle)
-    return float(min(0.5 * (low + high), supply))
+    return float(0.5 * (low + high))
+
+
+def amplitude(voltage, current, resistance, supply):
+    """The describing-function amplitude, clipped at the core supply."""
+    check_supply(supply)
+    return float(min(unclipped_amplitude(voltage, current, resistance), supply))
+
+
+def cycle_supply(voltage, supply_current, core_supply, level):
+    """Core supply at the mean supply current of a cycle of the given amplitude.
+
+    The sweep pairs each supply current with the VCORE that the header leaves at it, which
+    is the header's own load line. It is read at the current averaged over one cycle, not at
+    the crowbar current of the trip point.
+    """
+    voltage, supply_current, core_supply = (np.asarray(values, float) for values in (voltage, supply_current, core_supply))
+    if not (len(voltage) == len(supply_current) == len(core_supply)) or len(voltage) < 5:
+        raise ModelError("the supply sweep has too few or unequal columns")
+    if not all(np.all(np.isfinite(values)) for values in (voltage, supply_current, core_supply)):
+        raise ModelError("the supply sweep has non-finite points")
+    for value in core_supply:
+        check_supply(value)
+    order = np.argsort(voltage)
+    voltage, supply_current, core_supply = voltage[order], supply_current[order], core_supply[order]
+    if level > voltage.max() * (1 + 1e-9) or -level < voltage.min() * (1 + 1e-9):
+        raise ModelError(f"the supply sweep ends inside the amplitude {level:.3g} V")
+
+    # Average the supply current over one cycle
+    theta = np.linspace(0, 2 * np.pi, ANGLE_POINTS)
+    mean_current = float(np.trapezoid(np.interp(level * np.cos(theta), voltage, supply_current), theta) / (2 * np.pi))
+
+    # Read the header load line at that current
+    by_current = np.argsort(supply_current, kind="stable")
+    return float(np.interp(mean_current, supply_current[by_current], core_supply[by_current])), mean_current
+
+
+def solve(voltage, current, resistance, supply_current, core_supply):
+    """Unclipped amplitude, and the amplitude clipped at VCORE of its own cycle."""
+    free = unclipped_amplitude(voltage, current, resistance)
+    reach = min(np.max(voltage), -np.min(voltage))
+    level = min(free, reach)
+    for _ in range(20):
+        vcore, _ = cycle_supply(voltage, supply_current, core_supply, level)
+        settled = min(free, vcore)
+        if abs(settled - level) < 1e-6:
+            break
+        level = settled
+    return free, settled, vcore
+
+
+def check_supply(supply):
+    if supply is None or not math.isfinite(supply) or supply <= 0:
+        raise ModelError(f"the core supply must be a positive voltage, not {supply!r}")
+
+
+def sorted_curve(voltage, current):
+    voltage = np.asarray(voltage, float)
+    current = np.asarray(current, float)
+    if len(voltage) < 5 or len(voltage) != len(current) or not (np.all(np.isfinite(voltage)) and np.all(np.isfinite(current))):
+        raise ModelError("the I-V sweep has too few or non-finite points")
+    order = np.argsort(voltage)
+    return voltage[order], current[order]
 
 
 def equation_nine(supply, threshold):
@@ -115,11 +170,11 @@ vdrive outp outn 0
 dc vdrive {-span} {span} {2 * span / (SWEEP_POINTS - 1)}
 let drive = i(vdrive)
 let supply_core = v(vcore)
+let supply_current = -i(vdd)
 set wr_singlescale
 set wr_vecnames
-wrdata core_sweep.dat drive supply_core
+wrdata core_sweep.dat drive supply_core supply_current
 op
-print v(vcore)
 print @m.xcore.xmn1.msky130_fd_pr__nfet_g5v0d10v5[vth]
 .endc
 .end
@@ -128,9 +183,10 @@ print @m.xcore.xmn1.msky130_fd_pr__nfet_g5v0d10v5[vth]
     rows = np.loadtxt(folder / "core_sweep.dat", skiprows=1)
     if rows.ndim != 2 or rows.shape[0] < SWEEP_POINTS // 2:
         raise ModelError("the core sweep wrote too few points")
-    vcore = printed(output, "v(vcore)")
+    if rows.shape[1] < 4:
+        raise ModelError("the core sweep wrote too few columns")
     threshold = printed(output, "@m.xcore.xmn1.msky130_fd_pr__nfet_g5v0d10v5[vth]")
-    return rows[:, 0], rows[:, 1], vcore, threshold
+    return rows[:, 0], rows[:, 1], rows[:, 3], rows[:, 2], threshold
 
 
 def tank_run(header, netlist, vdd, folder, with_core):
@@ -192,14 +248,14 @@ def main(argv=None):
 
         # Sweep the pair, then the tank alone and with the core
         progress("sweeping the core I-V")
-        voltage, current, vcore, threshold = core_sweep(header, netlist, args.vdd, folder)
+        voltage, current, supply_current, core_supply, threshold = core_sweep(header, netlist, args.vdd, folder)
         progress("running the tank")
         _, resistance = tank_run(header, netlist, args.vdd, folder, with_core=False)
         frequency, _ = tank_run(header, netlist, args.vdd, folder, with_core=True)
 
         # Solve, then compare with the transistors
-        predicted = amplitude(voltage, current, resistance, vcore)
-        progress(f"tank {resistance:.1f} ohm, VCORE {vcore:.3f} V, Vtn {threshold:.3f} V")
+        free, predicted, vcore = solve(voltage, current, resistance, supply_current, core_supply)
+        progress(f"tank {resistance:.1f} ohm, VCORE {vcore:.3f} V over the cycle, Vtn {threshold:.3f} V")
         progress("running the whole circuit")
         simulated = transistor_amplitude(header, netlist, args.vdd, folder)
         if simulated <= 0:
@@ -209,6 +265,11 @@ def main(argv=None):
         print(f"model: FAILED: {failure}", file=sys.stderr)
         return 1
     print(f"amplitude_v = {predicted:.6g}")
+    if math.isfinite(free):
+        print(f"unclipped_amplitude_v = {free:.6g}")
+    else:
+        progress("the unclipped solution lies beyond the sweep")
+    print(f"cycle_vcore_v = {vcore:.6g}")
     print(f"transistor_amplitude_v = {simulated:.6g}")
     print(f"amplitude_error_pct = {error:.6g}")
     print(f"frequency_mhz = {frequency / 1e6:.6g}")

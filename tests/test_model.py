@@ -51,6 +51,53 @@ def test_large_current_clips_at_supply():
     assert model.amplitude(voltage, current, 850.0, 3.3) == pytest.approx(3.3)
 
 
+def header_line(voltage, pair_a, crowbar_a, width_v, vdd, header_ohm):
+    """A pair that draws pair_a from the supply, crowbar_a more within width_v of the trip point, behind a resistive header."""
+    supply_current = pair_a + crowbar_a * (np.abs(voltage) < width_v)
+    return supply_current, vdd - header_ohm * supply_current
+
+
+def test_clip_reads_header_at_cycle_current():
+    print("10 mA cycle, 30 mA crowbar, 10 ohm header: the clip is 3.2 V, not the 2.9 V of the trip point")
+    voltage, current = hard_switch(20e-3)
+    supply_current, core_supply = header_line(voltage, 10e-3, 30e-3, 0.05, 3.3, 10.0)
+    free, clipped, vcore = model.solve(voltage, current, 850.0, supply_current, core_supply)
+    assert free > 10
+    assert vcore == pytest.approx(3.2, abs=0.01)
+    assert clipped == pytest.approx(vcore)
+
+
+def test_cycle_current_is_the_mean_over_the_cycle():
+    print("a supply current of 5 mA plus 1 mA per volt averages to 5 mA + 2/pi mA at 1 V of amplitude")
+    voltage = np.linspace(-5, 5, 2001)
+    supply_current = 5e-3 + 1e-3 * np.abs(voltage)
+    core_supply = 3.3 - 10.0 * supply_current
+    vcore, mean_current = model.cycle_supply(voltage, supply_current, core_supply, 1.0)
+    assert mean_current == pytest.approx(5e-3 + 2e-3 / math.pi, rel=1e-3)
+    assert vcore == pytest.approx(3.3 - 10.0 * mean_current, rel=1e-4)
+
+
+def test_unclipped_figure_stands_beside_the_clip():
+    print("a 2 mA pair settles at 2.16 V, under VCORE, so both figures agree")
+    voltage, current = hard_switch(2e-3)
+    supply_current, core_supply = header_line(voltage, 2e-3, 30e-3, 0.05, 3.3, 50.0)
+    free, clipped, vcore = model.solve(voltage, current, 850.0, supply_current, core_supply)
+    assert free == pytest.approx(2.16, abs=0.01)
+    assert clipped == pytest.approx(free)
+    crowbar_share = 2 / math.pi * math.asin(0.05 / free)
+    assert vcore == pytest.approx(3.3 - 50.0 * (2e-3 + 30e-3 * crowbar_share), abs=2e-3)
+
+
+@pytest.mark.parametrize("core_supply", [-1.0, float("nan")])
+def test_bad_core_supply_in_sweep_fails(core_supply):
+    print(f"a header line with VCORE {core_supply!r} must fail")
+    voltage, current = hard_switch(2e-3)
+    supply_current, line = header_line(voltage, 2e-3, 0.0, 0.05, 3.3, 10.0)
+    line[5] = core_supply
+    with pytest.raises(model.ModelError):
+        model.solve(voltage, current, 850.0, supply_current, line)
+
+
 def test_small_gain_does_not_oscillate():
     print("a 1 mS pair against 850 ohm has a loop gain under one")
     voltage = np.linspace(-5, 5, 201)

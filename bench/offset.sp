@@ -1,0 +1,51 @@
+Carrier-OK comparator offset
+.include ../cells/sablo_comparator.spice
+.param vdd=3.3
+.param vref={0.6*vdd-0.7} span=0.15
+
+* feed the supply and the clock
+vsupply VDD 0 {vdd}
+vclock clock_source 0 pulse(0 {vdd} 9.5n 1n 1n 9n 20n)
+rclock clock_source CLK 1k
+
+* Ramp PK through REF and back, 2 mV a clock period. PK and REF are loaded
+* as the detector loads them, and each source is raised by its divider.
+.param peak_divider={1 + 10k/200k} replica_divider={1 + 10k/3.2meg}
+vpeak peak_source 0 pwl(0 {(vref-span)*peak_divider} 100n {(vref-span)*peak_divider} 3.1u {(vref+span)*peak_divider} 6.1u {(vref-span)*peak_divider})
+rpeak peak_source PK 10k
+cpeak PK 0 0.41p
+rdroop PK 0 200k
+vreplica replica_source 0 {vref*replica_divider}
+rreplica replica_source REF 10k
+creplica REF 0 0.21p
+rreplica_droop REF 0 3.2meg
+
+* place the comparator and load OK with the next stage
+xcomparator PK REF CLK OK VDD 0 sablo_comparator
+cflag OK 0 50f
+
+.control
+save v(OK) v(PK) v(REF) v(VDD)
+echo running the ramp
+tran 50p 6.1u
+
+* find the input at which each decision flips
+let half = v(VDD)[0]/2
+let t_rise = -1
+let t_fall = -1
+meas tran t_rise when v(OK)=$&half rise=1 from=100n
+meas tran t_fall when v(OK)=$&half fall=1 from=3.1u
+if t_rise < 0
+  echo "error: OK never rose on the rising ramp"
+end
+if t_fall < 0
+  echo "error: OK never fell on the falling ramp"
+end
+let input = v(PK) - v(REF)
+meas tran flip_up find input at=$&t_rise
+meas tran flip_down find input at=$&t_fall
+let offset_mv = (flip_up + flip_down)/2*1e3
+let hysteresis_mv = (flip_up - flip_down)*1e3
+print offset_mv hysteresis_mv
+.endc
+.end
