@@ -1,20 +1,31 @@
 # SABLO build and checks
 
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 STUDIES := signoff/studies/sablo_studies.toml
 PACKAGE := --at package_nh=1 --at package_ohm=0.5
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gmid startup supply tank detector comparator crossings mismatch unit test clean
+.PHONY: all gmid layout plots startup supply tank detector comparator crossings mismatch unit test clean
 
-all: gmid
+all: gmid layout
 
 # Size tables of the 5 V devices
 gmid: build/gmid/nfet_L0.5_ss_m40C.csv
 
 build/gmid/nfet_L0.5_ss_m40C.csv: sablo/gmid.py
 	$(PYTHON) -m sablo.gmid --out build/gmid
+
+# Drawn core, header and tank
+layout: build/gds/sablo_core.gds
+
+build/gds/sablo_core.gds: layout/sablo_layout.py
+	$(PYTHON) layout/sablo_layout.py
+
+# Pictures of the drawn cells for the documents
+plots: layout
+	$(KLAYOUT_PYTHON) layout/plot_layout.py
 
 # Whole-circuit start-up at the typical corner
 startup:
@@ -39,14 +50,17 @@ comparator:
 
 # Crossings of the ranges, outside sign-off
 crossings:
-	$(SIGNOFF) sim $(STUDIES) startup keying --corner sf,fs,slow_passives_low,fast_passives_high --at vdd=2.7,5.25 --at temp=-40,105 --samples 0
-	$(SIGNOFF) sim $(STUDIES) startup keying --corner fast_low_supply,slow_high_supply --at temp=-40,105 --samples 0
-	$(SIGNOFF) sim $(STUDIES) tank detector comparator --corner sf,fs,slow_passives_low,fast_passives_high --at vdd=2.7,5.25 --at temp=-40,105 --samples 0
+	@mkdir -p build/studies
+	$(SIGNOFF) sim $(STUDIES) startup keying --corner sf,fs,slow_passives_low,fast_passives_high --at vdd=2.7,5.25 --at temp=-40,105 --samples 0 --out build/studies/crossings_skewed | tee build/studies/crossings_skewed.log
+	$(SIGNOFF) sim $(STUDIES) startup keying --corner fast_low_supply,slow_high_supply --at temp=-40,105 --samples 0 --out build/studies/crossings_supply | tee build/studies/crossings_supply.log
+	$(SIGNOFF) sim $(STUDIES) tank detector comparator --corner sf,fs,slow_passives_low,fast_passives_high --at vdd=2.7,5.25 --at temp=-40,105 --samples 0 --out build/studies/crossings_blocks | tee build/studies/crossings_blocks.log
 
-# Thirty mismatch samples of keying and of the comparator offset
+# Thirty mismatch samples of keying, the comparator offset and its low-input decisions
 mismatch:
-	$(SIGNOFF) sim $(STUDIES) keying --corner slow,fast --samples 30
-	$(SIGNOFF) sim $(STUDIES) offset --corner tt,slow,fast --samples 30
+	@mkdir -p build/studies
+	$(SIGNOFF) sim $(STUDIES) keying --corner slow,fast --samples 30 --out build/studies/mismatch_keying | tee build/studies/mismatch_keying.log
+	$(SIGNOFF) sim $(STUDIES) offset --corner tt,slow,fast --samples 30 --out build/studies/mismatch_offset | tee build/studies/mismatch_offset.log
+	$(SIGNOFF) sim $(STUDIES) low_input --corner slow --samples 30 --out build/studies/mismatch_low_input | tee build/studies/mismatch_low_input.log
 
 unit:
 	$(PYTHON) -m pytest -v tests

@@ -4,14 +4,14 @@
 
 * NMOS cross pair
 * gm/ID 5.9 at L 0.5, ss -40C, VGS 1.2 V (108 uS/um), the trip point at 2.7 V: 60 um gives 6.5 mS
-xmn1 drainp OUTN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 nf=12 ad=18 as=21 pd=67.2 ps=78.4
-xmn2 drainn OUTP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 nf=12 ad=18 as=21 pd=67.2 ps=78.4
+xmn1 drainp OUTN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 nf=12 ad=10.2 as=10.2 pd=64.08 ps=64.08
+xmn2 drainn OUTP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 nf=12 ad=10.2 as=10.2 pd=64.08 ps=64.08
 
 * PMOS cross pair
 * gm/ID 5 at L 0.5, ss -40C, VSG 1.45 V (40 uS/um): 160 um carries the NMOS current at that trip point,
 * so gm_n + gm_p is about 13 mS cold and 10.6 mS hot against the 7.5 mS budget
-xmp1 drainp OUTN VCORE VCORE sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 nf=32 ad=48 as=51 pd=179.2 ps=190.4
-xmp2 drainn OUTP VCORE VCORE sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 nf=32 ad=48 as=51 pd=179.2 ps=190.4
+xmp1 drainp OUTN VCORE VCORE sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 nf=32 ad=27.2 as=27.2 pd=170.88 ps=170.88
+xmp2 drainn OUTP VCORE VCORE sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 nf=32 ad=27.2 as=27.2 pd=170.88 ps=170.88
 
 * Drain ballast
 * Two 5.73 um wide resistors in parallel make 79 ohm a side (tt, operating point). In triode at high supply this adds to the
@@ -20,9 +20,5 @@ xrbp1 drainp OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=1.5
 xrbp2 drainp OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=1.5
 xrbn1 drainn OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=1.5
 xrbn2 drainn OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=1.5
-
-* Estimated wiring
-cwire_drainp drainp VSS 8f
-cwire_drainn drainn VSS 8f
 
 .ends sablo_core

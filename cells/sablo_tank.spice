@@ -4,12 +4,13 @@
 * VDD is a port only and reaches no device in this cell.
 
 * set the fixed capacitance
-* The fixed part is tuned on the whole circuit so that code 2 resonates at 300 MHz at tt, which
-* puts 6.25 pF across the tank with the core, detector and wiring counted.
-xcfix1 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=25.61 l=25.61 $ 1.33 pF, four pieces to stay under 30 um a side
-xcfix2 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=25.61 l=25.61 $ top plate alternates so both nodes see one bottom plate in two
-xcfix3 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=25.61 l=25.61 $ as xcfix1
-xcfix4 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=25.61 l=25.61 $ as xcfix2
+* The fixed part is tuned on the whole circuit with the core, header and tank extracted, so
+* that code 2 resonates at 300 MHz at tt (300.1 MHz). Extraction adds about 0.3 pF across the
+* tank, mostly metal4 over the metal3 plates, and the drawn core about 40 fF more.
+xcfix1 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=24.69 l=24.69 $ 1.22 pF, four pieces to stay under 30 um a side
+xcfix2 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=24.69 l=24.69 $ top plate alternates so both nodes see one bottom plate in two
+xcfix3 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=24.69 l=24.69 $ as xcfix1
+xcfix4 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=24.69 l=24.69 $ as xcfix2
 
 * switch the 1x unit
 * Each inner node is tied to its own tank node, never to a fixed bias. Keying
@@ -42,13 +43,5 @@ xrb2 u2n OUTN VSS sky130_fd_pr__res_high_po w=0.35 l=99.53 $ as xra2
 * 5.25 V and a cleared gate under 0.3 V.
 xchold0 TRIM0 VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ 0.9 pF
 xchold1 TRIM1 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, twice for the 2x unit
-
-* add estimated wiring
-cwire_outp OUTP VSS 5f $ estimated wiring
-cwire_outn OUTN VSS 5f $ estimated wiring
-cwire_u1p u1p VSS 2f $ estimated wiring
-cwire_u1n u1n VSS 2f $ estimated wiring
-cwire_u2p u2p VSS 3f $ estimated wiring
-cwire_u2n u2n VSS 3f $ estimated wiring
 
 .ends sablo_tank

@@ -45,3 +45,21 @@ Comparator nodes beyond the rails
 
 Measurement of a differential voltage inside ``.meas``
    ngspice does not accept ``v(outp,outn)`` as a ``.meas`` vector in a control block, and every measure on it failed. The benches form ``vdiff`` with ``let`` and measure that.
+
+Model clipped at the crowbar current
+   The model read VCORE from an operating point at the trip point, where both pairs conduct and the header carries up to 30.5 mA (fast, -40 C). Its describing-function solution exceeded that VCORE, so it printed the clip, 4.93 V against 5.24 V on the transistors. The core sweep now also records the supply current, and VCORE is read on the header's load line at the supply current averaged over the solved cycle (5.12 V there, 2.2% from the transistors).
+
+Tank nodes below VSS at the off edge
+   The header's gate driver opened the 400 um switch in about 1 ns, so VCORE collapsed while the tank still rang with a 10 ns envelope, and OUTP and OUTN fell to -0.55 V at 5.25 V. The driver's pull-up now reaches GATE through about 48 kohm of poly, which opens the header over about 40 ns at every supply. The carrier then shrinks with VCORE and the worst node is -0.16 V (slow, 5.25 V, -40 C). A 10 kohm pull-up left -0.39 V and 20 kohm -0.29 V at that point. The flag fall grew by about 15 ns.
+
+Flag threshold read low on a VDD/2 bench
+   The detector bench centred its carrier on VDD/2, while the core's trip point is 1.21 to 1.26 V at 2.7 V and 2.48 to 2.54 V at 5.25 V. Centred on the trip point, the smallest amplitude that raises the flag is 0.94 to 0.98 V at 2.7 V and 1.42 to 1.50 V at 5.25 V, against 0.68 to 1.28 V before. The sf process at 5.25 V and 105 C needs 1.74 V, which still lies under the 1.8 V limit.
+
+Tank array 5% high after extraction
+   Extraction added 0.31 pF across the array at code 2, mostly metal4 over the metal3 plates of the fixed capacitors, and the drawn core added about 40 fF more. The fixed pieces went from 25.61 to 24.69 um a side, which brings code 2 back to 300.1 MHz at tt on the extracted core, header and tank.
+
+Header pull-up drawn in pieces
+   The 43 um pull-up resistor was drawn as five 8.6 um pieces, and each extra pair of heads adds resistance in the kit's model, so five pieces give about 48 kohm at tt where one piece gives 44 kohm. The schematic now lists the five pieces as drawn.
+
+Layout slips caught by LVS and DRC
+   A resistor marker drawn 0.16 um longer than the body extracted as l = 1.66 um against 1.5 um, so every marker is now drawn from contact edge to contact edge. Implant boxes built before the corners of a mirrored row were sorted shrank into slivers (nsdm.2 and psdm.2) and turned two bias pieces into plain poly. Overlapping via stacks where a source bus met a supply trunk broke via.1a and via.2. A TRIM1 hold plate whose VSS strap stopped 0.2 um short floated in LVS.

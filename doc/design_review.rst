@@ -72,3 +72,43 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - medium
      - Each edge's latency is the larger of the measured one and the detector crossing time plus one full clock period plus the measured clock-to-flag delay, which is the latency at the worst clock phase.
      - Rows ``flag_latency_on`` and ``flag_latency_off``. Unit tests of the measurement module.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was reviewed after it met every row on the schematic, by reading its cells, benches and model and by short schematic runs. Each case below was mended without easing a limit, and each is kept as a row, a test or a recorded run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - ``model`` at fast, -40 C. The model read VCORE at the trip point, where the header carries the 30.5 mA crowbar current, so its figure was the clip (4.93 V against 5.24 V on the transistors, 5.9%).
+     - medium
+     - The core sweep also records the supply current, which gives the header's load line. VCORE is read on that line at the supply current averaged over the solved cycle, and the unclipped figure is printed beside the clipped one (``unclipped_amplitude_v``, ``cycle_vcore_v``).
+     - Row ``model_agreement`` at -40, 27 and 105 C at every corner. Unit tests ``test_clip_reads_header_at_cycle_current`` (10 mA cycle and 30 mA crowbar behind 10 ohm must clip at 3.2 V, not 2.9 V), ``test_cycle_current_is_the_mean_over_the_cycle`` and ``test_bad_core_supply_in_sweep_fails``.
+   * - C2
+     - ``comparator`` at slow, 5.25 V, 105 C. The stress figure took each node against the rails (5.65 V), while gate to drain of ``xreset_down`` and ``xset_down`` reaches 5.75 V at the first decision.
+     - medium
+     - The bench lists every comparator device by its gate, drain, source and body, and takes the largest abs(Vgs), abs(Vgd) or abs(Vgb) over the whole run. It reads 5.75 V on ``xreset_down``.
+     - Own row ``comparator_gate_stress``, still open in ``signoff/pending`` with its three recorded attempts.
+   * - C3
+     - Every off edge at 5.25 V. The header opened in 1 ns, VCORE fell under the ringing tank, and OUTP and OUTN fell to -0.55 V (tt, -40 C), forward-biasing the n+ junctions on the tank nodes.
+     - high
+     - The header's pull-up drives GATE through about 48 kohm of poly, so the header opens over about 40 ns at every supply and VCORE and the carrier shrink together. The worst node is -0.16 V (slow, 5.25 V, -40 C).
+     - Own rows ``tank_node_low`` (start-up bench, 5.25 V, -40, 27 and 105 C) and ``tank_node_low_keying`` (every keying edge at the corner's supply, -40 and 105 C), at least -0.3 V, every corner.
+   * - C4
+     - Every on edge draws 25 to 33 mA for 20 ns from an ideal VDD, and no bench had a supply impedance.
+     - medium
+     - The start-up and keying benches take a package model (``package_nh``, ``package_ohm``) and an optional chip decoupling capacitor (``decoupling_pf``), all zero unless a run sets them, and print ``idd_peak_ma``, ``idd_start_ma`` and ``vdd_droop_mv``. With 1 nH and 0.5 ohm and no decoupling every row holds, so the IP contains none and needs none of its own.
+     - ``make supply`` (slow and fast, -40 and 105 C), recorded in ``doc/verification.rst``.
+   * - C5
+     - The detector bench centred its carrier on VDD/2, where the core's trip point is 1.21 V at 2.7 V and 2.51 V at 5.25 V, and the comparator bench loaded PK with 0.8 pF where the detector has 0.41 pF. Three block benches named the kit by an absolute path.
+     - low
+     - The detector bench finds the trip point with the header and core in the same deck and centres the carrier there. The comparator bench loads PK and REF with the detector's hold capacitors and droop resistors. No bench names the kit, since the sign-off command supplies the models.
+     - ``make detector`` and ``make comparator``, recorded in ``doc/verification.rst``.

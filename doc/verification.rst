@@ -1,12 +1,14 @@
 Verification beyond sign-off
 ============================
 
-The sign-off run holds every row at the tt, slow and fast corners. Before those corners count as closed, the shortest bench of each block was also run once at the crossings that the specification's ranges allow. Every figure below comes from the schematic (no layout is drawn yet). The runs were made on 2026-12-25, before the comparator got its estimated wiring (0.5 fF on each inner node), which moved the sign-off flag latencies by less than 0.6 ns. They were not repeated after that change.
+The sign-off run holds every row at the tt, slow and fast corners. The runs below go further: the crossings that the specification's ranges allow, the supply through a package, and longer mismatch runs. They are make targets of their own, run through ``signoff sim`` on the configuration ``signoff/studies/sablo_studies.toml``, which CI does not run. Every figure names its source. The schematic runs were made on 2026-12-25 at commit 6b8d92d (header with the slow pull-up, before the layout), and the extracted runs on the same day on the drawn core, header and tank.
 
-Whole circuit
--------------
+Crossings of the ranges
+-----------------------
 
-``signoff sim signoff/sablo.toml startup --corner fast --at vdd=2.7 --at temp=-40,105`` and ``--corner slow --at vdd=5.25 --at temp=-40,105`` ran the start-up bench at fast and hot at the low supply and at slow at the high supply. ``signoff sim signoff/sablo.toml keying --corner fast,slow --at vdd=2.7,5.25 --samples 0`` ran the keying bench at both supply ends of both extreme corners, at -40 and 105 C.
+``make crossings`` runs the start-up and keying benches at sf, fs, ss with res and cap low, and ff with res and cap high, each at 2.7 and 5.25 V, then ff at 2.7 V and ss at 5.25 V, all at -40 and 105 C. It then runs the tank, detector and comparator benches at the first four crossings. The tables give the range over both temperatures.
+
+Schematic, before the layout:
 
 .. list-table::
    :header-rows: 1
@@ -15,61 +17,152 @@ Whole circuit
      - Amplitude (V)
      - Peak core abs(Vgs) (V)
      - t90 (ns)
+     - Frequency (MHz)
+     - Lowest tank node (V)
      - Flag rise, fall (ns)
      - Errors
-   * - ff, 2.7 V, -40 and 105 C
+   * - sf, 2.7 V
+     - 2.32 to 2.48
+     - 2.61
+     - 32.2 to 45.2
+     - 300.5 to 300.8
+     - -0.065
+     - 52.1 to 65.2, 86.2 to 90.5
+     - 0
+   * - sf, 5.25 V
+     - 4.86 to 5.13
+     - 5.21
+     - 22.8 to 30.7
+     - 299.2 to 300.2
+     - -0.170
+     - 39.7 to 48.6, 100.4 to 101.3
+     - 0
+   * - fs, 2.7 V
+     - 2.33 to 2.50
+     - 2.60
+     - 32.2 to 45.3
+     - 300.3 to 300.6
+     - -0.022
+     - 49.8 to 62.6, 101.8 to 109.7
+     - 0
+   * - fs, 5.25 V
+     - 4.86 to 5.13
+     - 5.20
+     - 22.8 to 30.7
+     - 299.1 to 300.1
+     - -0.128
+     - 39.4 to 47.2, 109.0 to 110.0
+     - 0
+   * - ss, res and cap low, 2.7 V
+     - 2.34 to 2.50
+     - 2.61
+     - 31.9 to 42.7
+     - 318.5 to 318.7
+     - -0.044
+     - 52.1 to 63.3, 78.8 to 83.5
+     - 0
+   * - ss, res and cap low, 5.25 V
+     - 4.96 to 5.23
+     - 5.26
+     - 20.0 to 27.4
+     - 316.2 to 317.7
+     - -0.168
+     - 37.4 to 45.6, 86.9 to 88.0
+     - 0
+   * - ff, res and cap high, 2.7 V
+     - 2.32 to 2.48
+     - 2.60
+     - 34.0 to 46.2
+     - 284.2 to 284.5
+     - -0.039
+     - 50.8 to 64.6, 110.1 to 116.6
+     - 0
+   * - ff, res and cap high, 5.25 V
+     - 4.77 to 5.04
+     - 5.16
+     - 25.8 to 34.2
+     - 283.6 to 284.4
+     - -0.131
+     - 40.6 to 49.7, 125.0 to 125.5
+     - 0
+   * - ff, 2.7 V, res and cap low
      - 2.41 to 2.56
      - 2.64
      - 25.8 to 36.5
-     - 44.6 to 56.2, 61.1 to 69.0
+     - 317.6 to 318.2
+     - -0.053
+     - 44.9 to 56.7, 81.7 to 84.7
      - 0
-   * - ss, 5.25 V, -40 and 105 C, res and cap high
+   * - ss, 5.25 V, res and cap high
      - 4.76 to 5.03
-     - 5.16
-     - 25.7 to 35.8
-     - 42.2 to 51.5, 81.7 to 86.3
+     - 5.15
+     - 25.7 to 35.9
+     - 283.7 to 284.4
+     - -0.156
+     - 42.4 to 51.8, 118.1 to 118.3
      - 0
 
-The skewed processes and the passives against the transistors were run by hand in ngspice with the start-up deck and the kit's sections (sf and fs as they are, ss with res and cap low, ff with res and cap high), outside the sign-off command.
+Every crossing holds every row's limit. The trim gates peak at 5.34 V at 5.25 V.
+
+The block benches at the same four crossings, schematic:
+
+- ``tank``: code 2 is 5.86 to 5.87 pF at sf and fs, 5.18 pF with cap low and 6.58 pF with cap high, with a Q of 1009 to 1774. The capacitance moves by under 0.2% between the supply ends.
+- ``detector``: the smallest differential amplitude that raises the flag is 0.71 to 1.20 V at 2.7 V and 1.21 to 1.74 V at 5.25 V. The sf process at 5.25 V and 105 C needs 1.74 V, the closest approach to the 1.8 V limit of any run. An idle PK sits 0.19 to 0.41 V below REF at 2.7 V.
+- ``comparator``: every decision is right, the clock-to-flag delay is 2.2 to 8.3 ns, and the steady switched charge is 10.3 to 15.6 fF a cycle. The oxide stress at 5.25 V is 5.56 to 5.77 V (sf, 105 C), which stands open as ``comparator_gate_stress``.
+
+Supply through a package
+------------------------
+
+``make supply`` runs the start-up and keying benches at slow and fast, at -40 and 105 C, with VDD fed through 1 nH and 0.5 ohm and no decoupling capacitor. Schematic, before the layout:
 
 .. list-table::
    :header-rows: 1
 
-   * - Crossing
+   * - Corner
+     - Peak current (mA)
+     - Current, first 20 ns (mA)
+     - VDD droop (mV)
      - Amplitude (V)
-     - Peak core abs(Vgs) (V)
-     - Peak trim gate (V)
-     - Frequency (MHz)
-   * - sf and fs, 2.7 V, -40 and 105 C
-     - 2.32 to 2.50
-     - 2.61
-     - 2.76
-     - 300.3 to 300.8
-   * - sf and fs, 5.25 V, -40 and 105 C
-     - 4.86 to 5.13
-     - 5.22
-     - 5.35
-     - 299.1 to 300.2
-   * - ss with res and cap low, 2.7 V, -40 and 105 C
-     - 2.34 to 2.50
-     - 2.61
-     - 2.75
-     - 318.5 to 318.7
-   * - ff with res and cap high, 2.7 and 5.25 V
-     - 2.32 to 5.04
-     - 5.16
-     - 5.35
-     - 283.6 to 284.5
+     - Flag rise, fall (ns)
+     - Errors
+   * - slow, 2.7 V
+     - 5.7 to 7.3
+     - 2.6 to 3.3
+     - 14 to 26
+     - 2.26 to 2.42
+     - 58.9 to 74.1, 105.4 to 114.9
+     - 0
+   * - fast, 5.25 V
+     - 26.1 to 33.4
+     - 24.3 to 26.4
+     - 64 to 110
+     - 4.98 to 5.24
+     - 36.9 to 43.7, 91.4 to 93.4
+     - 0
 
-The t90 of the passive crossings was 25.7 to 46.2 ns. The sf and fs runs printed no t90 because they shared one record file.
+Every row holds with the package, so the IP contains no decoupling and needs none of its own. The chip's usual decoupling on VDD only lowers the droop.
 
-Blocks
-------
+Mismatch
+--------
 
-The ``tank`` bench ran at tt, slow and fast at 2.7 and 5.25 V (``signoff sim signoff/sablo.toml tank --corner tt,slow,fast --at vdd=2.7,5.25``). Each code step adds 0.17 to 0.23 pF, the capacitance moves by less than 0.2% between the supply ends, and the array alone is 5.87 pF at code 2 at tt.
+``make mismatch`` runs 30 fixed-seed mismatch samples of the keying bench at slow and at fast, 30 of the comparator offset at tt, slow and fast, and 30 of the comparator with both inputs low at slow. The keying and offset runs are schematic runs at commit 6b8d92d.
 
-The ``detector`` bench ran at tt, slow and fast at 2.7 and 5.25 V. The smallest differential amplitude that lifts PK through REF is 0.68 to 0.76 V at 2.7 V and 1.19 to 1.28 V at 5.25 V, and an idle PK sits 0.20 to 0.22 V below REF at 2.7 V and 0.44 to 0.45 V at 5.25 V.
+.. list-table::
+   :header-rows: 1
 
-The ``comparator`` bench ran at tt, slow and fast (``make comparator``), and by hand at tt, ss, ff, sf and fs, at -40, 27 and 105 C and at 2.7, 3.3 and 5.25 V. It decided correctly at every one of those 45 points, and its worst clock-to-flag delay was 7.7 ns (ss, 2.7 V, 105 C). A further 540 hand runs started each decision from the wrong latch state with REF at 0.4 V, at the bench level and at VDD - 1.6 V, and PK 10 mV either side, at 0 V and at VDD - 0.5 V. Only the first decision after the operating point at ss, 105 C, 2.7 V came late (9.6 ns). Ten mismatch samples of the ``tt_mm`` section at 3.3 V gave an input offset of -18.6 mV mean and 33 mV sigma (-65 to +29 mV), and the ``function_typical`` row passes over its own ten samples.
+   * - Run
+     - Result
+   * - ``keying``, fast, 30 samples
+     - 0 errors. Flag rise 35.0 to 44.8 ns, fall 92.4 to 93.8 ns.
+   * - ``keying``, slow, 30 samples
+     - 3 errors, all in sample 12, which holds OK high through every off bit. Sample 24 raises OK 10.7 ns after the on edge, before the carrier, and drops it 229.6 ns after the off edge. Sample 29 drops it after 189.8 ns. The other 27 samples rise within 46.5 to 54.0 ns and fall within 112.6 to 149.9 ns.
+   * - ``offset``, 30 samples each
+     - Mean -11.9 mV (tt), -13.3 mV (slow) and -10.8 mV (fast), sigma 37.7 to 40.4 mV, extremes -92.5 and +47.6 mV.
+   * - ``offset``, no mismatch
+     - -0.27 mV (tt), -0.06 mV (slow), -0.40 mV (fast), with 2.2 to 2.4 mV of hysteresis, which is the ramp's 2 mV step.
+   * - ``low_input``, slow, 30 samples
+     - 12 of 30 samples decide high at least once with REF at 0.6 V and PK between 0 and 0.45 V, at 0.15 to 0.60 V below REF.
 
-The comparator's nodes overshoot the rails on the clock edges at 5.25 V (row ``comparator_gate_stress``, 5.56 to 5.65 V against 5.5 V). That row is open and stands in ``signoff/pending``.
+The offset has no systematic part. Without mismatch it is under 0.5 mV at every corner, and the 30-sample mean lies within 1.7 standard errors (7 mV) of zero. The -18.6 mV mean of the earlier 10 samples was the draw. The same seeds serve every corner, so the three means are not independent.
+
+The slow keying samples and the ``low_input`` run show a fault of the comparator. With both inputs near VSS, which is where PK and REF sit while the carrier is off at 2.7 V, some mismatch samples decide high. It stands open in ``signoff/pending`` as ``comparator_low_input``, and the studies rows ``keying_mismatch`` and ``low_input_mismatch`` keep failing until the comparator is mended.

@@ -166,6 +166,9 @@ vdata data 0 {vdd}
 xheader vdd vcore data 0 sablo_header
 xcore vcore outp outn 0 sablo_core
 vdrive outp outn 0
+* A lone finger of the pair gives the threshold, because an extracted core renames its devices.
+vprobe probe 0 {vdd / 2}
+xprobe probe probe 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5
 .control
 dc vdrive {-span} {span} {2 * span / (SWEEP_POINTS - 1)}
 let drive = i(vdrive)
@@ -175,7 +178,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata core_sweep.dat drive supply_core supply_current
 op
-print @m.xcore.xmn1.msky130_fd_pr__nfet_g5v0d10v5[vth]
+print @m.xprobe.msky130_fd_pr__nfet_g5v0d10v5[vth]
 .endc
 .end
 """
@@ -185,7 +188,7 @@ print @m.xcore.xmn1.msky130_fd_pr__nfet_g5v0d10v5[vth]
         raise ModelError("the core sweep wrote too few points")
     if rows.shape[1] < 4:
         raise ModelError("the core sweep wrote too few columns")
-    threshold = printed(output, "@m.xcore.xmn1.msky130_fd_pr__nfet_g5v0d10v5[vth]")
+    threshold = printed(output, "@m.xprobe.msky130_fd_pr__nfet_g5v0d10v5[vth]")
     return rows[:, 0], rows[:, 1], rows[:, 3], rows[:, 2], threshold
 
 

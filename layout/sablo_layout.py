@@ -1,0 +1,661 @@
+# SABLO cell layouts
+
+import os
+
+import gdstk
+
+# Keep equal to the fixed MIM side in the tank schematic
+FIXED_SIDE = 24.69
+
+GRID = 0.005
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "capm": (89, 44), "hvi": (75, 20), "hvntm": (125, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "npc": (95, 20), "rpm": (86, 20),
+}
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+# Cut size, spacing and the margin kept inside the box it fills
+CUTS = {
+    "licon": (0.17, 0.17, 0.12),
+    "mcon": (0.17, 0.19, 0.1),
+    "via1": (0.15, 0.17, 0.085),
+    "via2": (0.2, 0.2, 0.1),
+    "via3": (0.2, 0.2, 0.1),
+}
+METALS = ["li", "met1", "met2", "met3", "met4"]
+VIAS = {"li": "mcon", "met1": "via1", "met2": "via2", "met3": "via3"}
+IMPLANTS = {"n": "nsdm", "p": "psdm"}
+
+IMPLANT = 0.125
+WELL = 0.33
+FINGER_LENGTH = 0.5
+HEAD = 2.08
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    number, datatype = LAYERS[layer]
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+    return (x0, y0, x1, y1)
+
+
+def label(cell, layer, text, x, y):
+    number, texttype = LABELS[layer]
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=texttype))
+
+
+def cut_array(cell, cut, x0, y0, x1, y1, margin=None, pitch=None):
+    """Fill a box, less the cut's margin, with a centred cut array and return the array's outline."""
+    size, space, table_margin = CUTS[cut]
+    margin = table_margin if margin is None else margin
+    pitch = pitch or size + space
+    x0, x1 = min(x0, x1) + margin, max(x0, x1) - margin
+    y0, y1 = min(y0, y1) + margin, max(y0, y1) - margin
+    if x1 - x0 < size - 1e-6 or y1 - y0 < size - 1e-6:
+        raise ValueError(f"no room for {cut} in {x1 - x0:.3f} x {y1 - y0:.3f}")
+    columns = int((x1 - x0 - size) / pitch + 1e-6) + 1
+    rows = int((y1 - y0 - size) / pitch + 1e-6) + 1
+    left = snap(x0 + (x1 - x0 - (columns - 1) * pitch - size) / 2)
+    bottom = snap(y0 + (y1 - y0 - (rows - 1) * pitch - size) / 2)
+    for column in range(columns):
+        for row in range(rows):
+            rect(cell, cut, left + column * pitch, bottom + row * pitch,
+                 left + column * pitch + size, bottom + row * pitch + size)
+    return (left, bottom, left + (columns - 1) * pitch + size, bottom + (rows - 1) * pitch + size)
+
+
+def via_stack(cell, x0, y0, x1, y1, bottom, top):
+    levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
+    for level in levels:
+        rect(cell, level, x0, y0, x1, y1)
+    for level in levels[:-1]:
+        cut_array(cell, VIAS[level], x0, y0, x1, y1)
+
+
+def tap(cell, kind, x0, y0, x1, y1):
+    x0, x1 = sorted((x0, x1))
+    y0, y1 = sorted((y0, y1))
+    rect(cell, "tap", x0, y0, x1, y1)
+    rect(cell, IMPLANTS[kind], x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
+    cut_array(cell, "licon", x0, y0, x1, y1)
+    rect(cell, "li", x0, y0, x1, y1)
+    cut_array(cell, "mcon", x0, y0, x1, y1)
+    return rect(cell, "met1", x0, y0, x1, y1)
+
+
+def row_width(fingers, strip):
+    return (fingers + 1) * strip + fingers * FINGER_LENGTH
+
+
+def mos_row(cell, kind, x0, edge, sign, width, fingers, strip=0.29, metal=0.32, pads=False):
+    """Draw one row of vertical 5 V fingers, each with a poly contact beside the edge.
+
+    edge is the diffusion edge on the gate-contact side and sign (+1 or -1) points from it into
+    the diffusion, so a row and its mirror image share one description. Returns the strip
+    centres, the finger centres, the strips' metal1 boxes and a function from local to global y.
+    """
+    def y(local):
+        return edge + sign * local
+
+    x1 = x0 + row_width(fingers, strip)
+    rect(cell, "diff", x0, y(0), x1, y(width))
+    rect(cell, IMPLANTS[kind], x0 - IMPLANT, y(-IMPLANT), x1 + IMPLANT, y(width + IMPLANT))
+    rect(cell, "npc", x0, y(-0.505), x1, y(-0.135))
+
+    # Draw the fingers with their poly contacts
+    pitch = strip + FINGER_LENGTH
+    centres = [x0 + strip + FINGER_LENGTH / 2 + index * pitch for index in range(fingers)]
+    for x in centres:
+        rect(cell, "poly", x - FINGER_LENGTH / 2, y(-0.485), x + FINGER_LENGTH / 2, y(width + 0.13))
+        rect(cell, "licon", x - 0.085, y(-0.405), x + 0.085, y(-0.235))
+        rect(cell, "li", x - 0.165, y(-0.485), x + 0.165, y(-0.155))
+        if pads:
+            rect(cell, "mcon", x - 0.085, y(-0.405), x + 0.085, y(-0.235))
+            rect(cell, "met1", x - 0.145, y(-0.465), x + 0.145, y(-0.175))
+
+    # Contact every source and drain strip up to metal1
+    strips = [x0 + strip / 2 + index * pitch for index in range(fingers + 1)]
+    metals = []
+    for x in strips:
+        _, low, _, high = cut_array(cell, "licon", x - 0.205, y(0), x + 0.205, y(width))
+        _, low, _, high = rect(cell, "li", x - 0.085, low - 0.08, x + 0.085, high + 0.08)
+        _, low, _, high = cut_array(cell, "mcon", x - 0.2, low, x + 0.2, high)
+        metals.append(rect(cell, "met1", x - metal / 2, low - 0.06, x + metal / 2, high + 0.06))
+    return strips, centres, metals, y
+
+
+def resistor_implant(cell, x0, y0, x1, y1):
+    x0, x1 = sorted((x0, x1))
+    rect(cell, "rpm", x0 - 0.46, y0 - 0.2, x1 + 0.46, y1 + 0.2)
+    rect(cell, "psdm", x0 - 0.11, y0 - 0.11, x1 + 0.11, y1 + 0.11)
+    rect(cell, "npc", x0 - 0.095, y0 - 0.095, x1 + 0.095, y1 + 0.095)
+
+
+def poly_resistor(cell, x0, y0, width, length, pieces=1, pitch=0.85, implant=True):
+    """Draw a p+ poly resistor as vertical pieces joined head to head on metal1.
+
+    The marker runs from contact edge to contact edge, because Magic extracts its length as the
+    resistor length. The chain starts at the lower head of the first piece, and a negative pitch
+    lays the pieces leftwards. Returns the metal1 boxes of both ends and the poly outline.
+    """
+    top = y0 + 2 * HEAD + length
+    slots = int((width - 0.16 + 0.35 + 1e-6) // 0.54)
+    heads = []
+    for index in range(pieces):
+        x = x0 + index * pitch
+        rect(cell, "poly", x, y0, x + width, top)
+        rect(cell, "polyres", x, y0 + HEAD, x + width, top - HEAD)
+
+        # Contact both heads with 0.19 um slots along the current
+        first = snap(x + (width - slots * 0.19 - (slots - 1) * 0.35) / 2)
+        ends = []
+        for low in (y0, top - HEAD - 0.08):
+            for slot in range(slots):
+                rect(cell, "licon", first + slot * 0.54, low + 0.08, first + slot * 0.54 + 0.19, low + 2.08)
+            rect(cell, "li", x, low, x + width, low + 2.16)
+            cut_array(cell, "mcon", x, low, x + width, low + 2.16, margin=0.03)
+            ends.append(rect(cell, "met1", x + 0.05, low + 0.03, x + width - 0.05, low + 2.13))
+        heads.append(ends)
+
+    # Join the pieces, top and bottom in turn
+    for index in range(pieces - 1):
+        near, far = x0 + index * pitch, x0 + (index + 1) * pitch
+        band = (top - 0.43, top - 0.03) if index % 2 == 0 else (y0 + 0.03, y0 + 0.43)
+        rect(cell, "met1", min(near, far) + 0.05, band[0], max(near, far) + width - 0.05, band[1])
+
+    left, right = sorted((x0, x0 + (pieces - 1) * pitch))
+    outline = (left, y0, right + width, top)
+    if implant:
+        resistor_implant(cell, *outline)
+    return heads[0][0], heads[-1][pieces % 2], outline
+
+
+def mim(cell, x0, y0, side):
+    rect(cell, "capm", x0, y0, x0 + side, y0 + side)
+    rect(cell, "met3", x0 - 0.2, y0 - 0.2, x0 + side + 0.2, y0 + side + 0.2)
+    rect(cell, "met4", x0 + 0.195, y0 + 0.195, x0 + side - 0.195, y0 + side - 0.195)
+    cut_array(cell, "via3", x0 + 0.3, y0 + 0.3, x0 + side - 0.3, y0 + side - 0.3, pitch=0.8)
+
+
+# Core floorplan
+# Row heights are local, measured from the diffusion edge on the gate-contact side into the diffusion.
+CORE_STRIP = 0.34
+CORE_WIDTH = 5.0
+ROW_GAP = 2.55
+NEAR_BUS = (-1.3, -0.7)
+FAR_BUS = (-2.3, -1.7)
+INNER_BAND = (0.35, 2.25)
+OUTER_BAND = (2.75, 4.65)
+TAP_OFFSET = (0.5, 1.0)
+SOURCE_BUS = (0.25, 2.45)
+RING_SPACE = 0.6
+RING_TAP = 0.5
+TRUNK = 2.5
+RING_GAP = 2.0
+BALLAST_WIDTH = 5.73
+BALLAST_LENGTH = 1.5
+BALLAST_GAP = 2.4
+BALLAST_CLEARANCE = 0.9
+DRAIN_TRACK = (1.4, 2.8)
+OUT_TRACK = (0.2, 1.0)
+
+# Pair patterns of the upper rows, A for xmn1 or xmp1 and B for xmn2 or xmp2
+# The lower rows are the upper rows with A and B exchanged, so the cell is its own mirror image
+# about y = 0 with OUTP and OUTN (and drainp and drainn) exchanged, and each pair is common-centroid.
+NMOS_PAIRS = "ABBAAB"
+PMOS_PAIRS = "ABBAABBAABBAABBA"
+
+
+def draw_pair_rows(cell, x0, kind, pairs):
+    """Draw the two rows of one pair, their contacts to the buses and the tap ring."""
+    fingers = 2 * len(pairs) + 2
+    ring_inner = (x0 - RING_SPACE, x0 + row_width(fingers, CORE_STRIP) + RING_SPACE)
+    ring_outer = (ring_inner[0] - RING_TAP, ring_inner[1] + RING_TAP)
+    tap_kind = "p" if kind == "n" else "n"
+    drain_nets = {"A": "drainp", "B": "drainn"}
+    gate_nets = {"A": "OUTN", "B": "OUTP"}
+
+    for sign, pattern in ((1, pairs), (-1, pairs.translate(str.maketrans("AB", "BA")))):
+        strips, centres, _, y = mos_row(cell, kind, x0, sign * ROW_GAP, sign, CORE_WIDTH, fingers,
+                                        strip=CORE_STRIP, pads=True)
+
+        # Place the buses of this row, mirrored with the nets exchanged below the axis
+        if sign > 0:
+            bands = {"drainp": INNER_BAND, "drainn": OUTER_BAND}
+            buses = {"OUTN": NEAR_BUS, "OUTP": FAR_BUS}
+        else:
+            bands = {"drainn": INNER_BAND, "drainp": OUTER_BAND}
+            buses = {"OUTP": NEAR_BUS, "OUTN": FAR_BUS}
+
+        # Drop the drains to their bands and join the sources to the source bus over the tap
+        for index, x in enumerate(strips):
+            if index % 2 == 0 and 2 <= index <= 2 * len(pattern):
+                band = bands[drain_nets[pattern[(index - 2) // 2]]]
+                cut_array(cell, "via1", x - 0.16, y(band[0]), x + 0.16, y(band[1]))
+            else:
+                rect(cell, "met1", x - 0.16, y(0.195), x + 0.16, y(CORE_WIDTH + SOURCE_BUS[0] + 0.1))
+
+        # Tie both dummy gates to their outer strips
+        for finger, strip in ((centres[0], strips[0]), (centres[-1], strips[-1])):
+            rect(cell, "met1", min(finger, strip) - 0.16, y(-0.465), max(finger, strip) + 0.16, y(-0.175))
+            rect(cell, "met1", strip - 0.16, y(-0.465), strip + 0.16, y(0.4))
+
+        # Strap each pair's gates and drop to its gate bus
+        for pair, device in enumerate(pattern):
+            left, right = centres[1 + 2 * pair], centres[2 + 2 * pair]
+            middle = (left + right) / 2
+            bus = buses[gate_nets[device]]
+            rect(cell, "met1", left - 0.145, y(-0.465), right + 0.145, y(-0.175))
+            rect(cell, "met1", middle - 0.16, y(-0.175), middle + 0.16, y(bus[0] + 0.05))
+            cut_array(cell, "via1", middle - 0.16, y(bus[0] + 0.05), middle + 0.16, y(bus[1]))
+
+        # Draw the tap and source bus along the outer edge
+        tap(cell, tap_kind, ring_inner[0], y(CORE_WIDTH + TAP_OFFSET[0]), ring_inner[1], y(CORE_WIDTH + TAP_OFFSET[1]))
+        rect(cell, "met1", ring_outer[0], y(CORE_WIDTH + SOURCE_BUS[0]), ring_outer[1], y(CORE_WIDTH + SOURCE_BUS[1]))
+        via_stack(cell, ring_inner[0], y(CORE_WIDTH + SOURCE_BUS[0]), ring_inner[1],
+                  y(CORE_WIDTH + SOURCE_BUS[1]), "met1", "met2")
+
+    # Close the tap ring on both sides
+    ring_top = ROW_GAP + CORE_WIDTH + TAP_OFFSET[1]
+    for left in (ring_outer[0], ring_inner[1]):
+        tap(cell, tap_kind, left, -ring_top, left + RING_TAP, ring_top)
+    return ring_outer
+
+
+def draw_core(cell):
+    # Place the PMOS array, the track gap and the NMOS array from left to right
+    pmos_x0 = TRUNK + RING_TAP + RING_SPACE
+    pmos_outer = draw_pair_rows(cell, pmos_x0, "p", PMOS_PAIRS)
+    centre = pmos_outer[1] + RING_GAP / 2
+    nmos_x0 = pmos_outer[1] + RING_GAP + RING_TAP + RING_SPACE
+    nmos_outer = draw_pair_rows(cell, nmos_x0, "n", NMOS_PAIRS)
+
+    # Cover the PMOS with its well and both pairs with the thick-oxide marker
+    outer_edge = ROW_GAP + CORE_WIDTH + TAP_OFFSET[1] + WELL
+    rect(cell, "nwell", pmos_outer[0] - WELL, -outer_edge, pmos_outer[1] + WELL, outer_edge)
+    rect(cell, "hvi", pmos_outer[0] - WELL, -outer_edge, nmos_outer[1] + WELL, outer_edge)
+
+    # Draw the supply trunks on the outer ring sides
+    ring_edge = ROW_GAP + CORE_WIDTH + SOURCE_BUS[1]
+    via_stack(cell, pmos_outer[0] - TRUNK + RING_TAP, -ring_edge, pmos_outer[0] + RING_TAP, ring_edge, "met1", "met3")
+    via_stack(cell, nmos_outer[1] - RING_TAP, -ring_edge, nmos_outer[1] + TRUNK - RING_TAP, ring_edge, "met1", "met3")
+    label(cell, "met1", "VCORE", pmos_outer[0] - TRUNK / 2 + RING_TAP, 0)
+    label(cell, "met1", "VSS", nmos_outer[1] + TRUNK / 2 - RING_TAP, 0)
+
+    # Run the gate and drain buses across both arrays
+    bus_left = pmos_x0 + CORE_STRIP
+    bus_right = nmos_x0 + row_width(2 * len(NMOS_PAIRS) + 2, CORE_STRIP) - CORE_STRIP
+    for sign in (1, -1):
+        for band in (NEAR_BUS, FAR_BUS, INNER_BAND, OUTER_BAND):
+            rect(cell, "met2", bus_left, sign * (ROW_GAP + band[0]), bus_right, sign * (ROW_GAP + band[1]))
+
+    # Place the ballast pairs above (drainp to OUTP) and, mirrored, below (drainn to OUTN)
+    height = 2 * HEAD + BALLAST_LENGTH
+    for sign, out_net in ((1, "OUTP"), (-1, "OUTN")):
+        inner_heads, outer_heads = [], []
+        y0 = ring_edge + BALLAST_CLEARANCE if sign > 0 else -ring_edge - BALLAST_CLEARANCE - height
+        for x0 in (centre - BALLAST_GAP / 2 - BALLAST_WIDTH, centre + BALLAST_GAP / 2):
+            lower, upper, _ = poly_resistor(cell, x0, y0, BALLAST_WIDTH, BALLAST_LENGTH)
+            inner_heads.append(lower if sign > 0 else upper)
+            outer_heads.append(upper if sign > 0 else lower)
+        inner_bar = (inner_heads[0][0], inner_heads[0][1], inner_heads[1][2], inner_heads[0][3])
+        outer_bar = (outer_heads[0][0], outer_heads[0][1], outer_heads[1][2], outer_heads[0][3])
+        via_stack(cell, *inner_bar, "met1", "met2")
+        via_stack(cell, *outer_bar, "met1", "met3")
+        label(cell, "met3", out_net, centre, (outer_bar[1] + outer_bar[3]) / 2)
+
+        # Run tracks across the axis, turned half a revolution about the gap centre for the other side
+        drain_x = (centre - sign * DRAIN_TRACK[0], centre - sign * DRAIN_TRACK[1])
+        out_x = (centre - sign * OUT_TRACK[0], centre - sign * OUT_TRACK[1])
+        rect(cell, "met3", drain_x[0], -sign * (ROW_GAP + OUTER_BAND[1]), drain_x[1],
+             inner_bar[3] if sign > 0 else inner_bar[1])
+        rect(cell, "met3", out_x[0], -sign * (ROW_GAP + NEAR_BUS[1]), out_x[1],
+             outer_bar[3] if sign > 0 else outer_bar[1])
+
+        # Drop the tracks onto their buses
+        landings = [
+            (drain_x, sign * (ROW_GAP + INNER_BAND[0]), sign * (ROW_GAP + INNER_BAND[1])),
+            (drain_x, -sign * (ROW_GAP + OUTER_BAND[0]), -sign * (ROW_GAP + OUTER_BAND[1])),
+            (drain_x, inner_bar[1], inner_bar[3]),
+            (out_x, sign * (ROW_GAP + FAR_BUS[0]), sign * (ROW_GAP + FAR_BUS[1])),
+            (out_x, -sign * (ROW_GAP + NEAR_BUS[0]), -sign * (ROW_GAP + NEAR_BUS[1])),
+        ]
+        for (xa, xb), ya, yb in landings:
+            cut_array(cell, "via2", xa, ya, xb, yb)
+
+
+# Header sizes and floorplan
+SWITCH_FINGERS = 40
+SWITCH_FINGER_WIDTH = 10.0
+PULL_DOWN_WIDTH = 4.0
+PULL_UP_WIDTH = 2.0
+SLOW_PIECES = 5
+SLOW_PIECE = 8.616
+SLOW_WIDTH = 0.35
+HEADER_STRIP_METAL = 0.40
+HEADER_TOP = 10.0
+VDD_BUS = (10.40, 13.00)
+NTAP_Y = (10.90, 11.31)
+PULL_DOWN_TOP = -1.0
+SLOW_X = 0.60
+
+
+def draw_header(cell):
+    half = CUTS["mcon"][0] / 2
+    down_bottom = PULL_DOWN_TOP - PULL_DOWN_WIDTH
+    vss_top = down_bottom - 0.45
+
+    # Draw the slow pull-up resistor outside the n-well
+    # Its body terminal is VSS, so it sits on the substrate. The chain runs leftwards from the
+    # GATE end at the bottom, beside the pull-down drain, to the pull-up end at the top.
+    slow_top = VDD_BUS[0] - 0.45
+    slow_bottom = slow_top - SLOW_PIECE - 2 * HEAD
+    gate_head, pullup_head, outline = poly_resistor(
+        cell, SLOW_X + (SLOW_PIECES - 1) * 0.85, slow_bottom, SLOW_WIDTH, SLOW_PIECE, SLOW_PIECES, pitch=-0.85)
+    data_x = outline[2] + 0.46 + 0.3
+    driver_x = data_x + 0.8
+
+    # Draw the pull-down below and the pull-up above, drains first
+    down_strips, down_fingers, down_metals, down_y = mos_row(
+        cell, "n", driver_x, PULL_DOWN_TOP, -1, PULL_DOWN_WIDTH, 1, metal=HEADER_STRIP_METAL)
+    up_strips, up_fingers, up_metals, up_y = mos_row(
+        cell, "p", driver_x, HEADER_TOP - PULL_UP_WIDTH, 1, PULL_UP_WIDTH, 1, metal=HEADER_STRIP_METAL)
+
+    # Draw the switch with a dummy at each end, sources on the odd strips
+    switch_x = driver_x + row_width(1, 0.29) + 1.0
+    fingers = SWITCH_FINGERS + 2
+    switch_bottom = HEADER_TOP - SWITCH_FINGER_WIDTH
+    strips, centres, metals, switch_y = mos_row(
+        cell, "p", switch_x, switch_bottom, 1, SWITCH_FINGER_WIDTH, fingers, metal=HEADER_STRIP_METAL)
+    switch_right = switch_x + row_width(fingers, 0.29)
+    sources = [index for index in range(len(strips)) if index % 2 == 1]
+    drains = [index for index in range(2, len(strips) - 1, 2)]
+    left, right = 0.0, switch_right + 0.5
+
+    # Draw the well, its tap and the VDD bus
+    tap(cell, "n", driver_x, NTAP_Y[0], switch_right, NTAP_Y[1])
+    rect(cell, "nwell", driver_x - WELL, switch_bottom - WELL, switch_right + WELL, NTAP_Y[1] + WELL)
+    via_stack(cell, left, VDD_BUS[0], right, VDD_BUS[1], "met1", "met3")
+    for x0, y0, x1, y1 in [up_metals[1], metals[0], metals[-1]] + [metals[index] for index in sources]:
+        rect(cell, "met1", x0, y1 - 0.1, x1, VDD_BUS[0] + 0.1)
+
+    # Tie the dummy gates to the outer strips
+    gate_y = switch_y(-0.32)
+    for finger, strip in ((centres[0], strips[0]), (centres[-1], strips[-1])):
+        rect(cell, "mcon", finger - half, gate_y - half, finger + half, gate_y + half)
+        rect(cell, "met1", min(finger, strip) - 0.145, gate_y - 0.145, max(finger, strip) + 0.145, gate_y + 0.145)
+        rect(cell, "met1", strip - 0.2, gate_y - 0.145, strip + 0.2, switch_y(0.4))
+
+    # Draw the VSS rail on a substrate tap strip
+    ptap = (vss_top - 0.65, vss_top - 0.24)
+    tap(cell, "p", left + 0.2, ptap[0], right - 0.2, ptap[1])
+    vss_rail = rect(cell, "met1", left, vss_top - 0.9, right, vss_top)
+    x0, y0, x1, y1 = down_metals[1]
+    rect(cell, "met1", x0, vss_top - 0.1, x1, y0 + 0.1)
+
+    # Draw the VCORE bus under the switch
+    vcore_bus = (metals[0][0], vss_top + 0.40, metals[-1][2], -1.25)
+    via_stack(cell, *vcore_bus, "met1", "met3")
+    for index in drains:
+        x0, y0, x1, y1 = metals[index]
+        rect(cell, "met1", x0, vcore_bus[3] - 0.1, x1, y0 + 0.1)
+
+    # Strap the switch gates on li and metal2 between the drains
+    bar = rect(cell, "li", centres[1] - 0.165, gate_y - 0.165, centres[-2] + 0.165, gate_y + 0.165)
+    pads = [strips[index] for index in sources if bar[0] + half <= strips[index] <= bar[2] - half]
+    for x in pads:
+        rect(cell, "mcon", x - half, gate_y - half, x + half, gate_y + half)
+        rect(cell, "met1", x - 0.25, gate_y - 0.16, x + 0.25, gate_y + 0.16)
+        rect(cell, "via1", x - 0.075, gate_y - 0.075, x + 0.075, gate_y + 0.075)
+
+    # Join the pull-down drain to the resistor and to the gate strap
+    jog_y = (gate_head[1] + gate_head[3]) / 2
+    x0, y0, x1, y1 = down_metals[0]
+    rect(cell, "met1", x0, min(y0, jog_y - 0.2), x1, max(y1, gate_y + 0.16))
+    rect(cell, "met1", gate_head[0], jog_y - 0.2, x1, jog_y + 0.2)
+    strap_x = down_strips[0]
+    rect(cell, "via1", strap_x - 0.075, gate_y - 0.075, strap_x + 0.075, gate_y + 0.075)
+    rect(cell, "met2", strap_x - 0.2, gate_y - 0.25, max(pads) + 0.25, gate_y + 0.25)
+
+    # Join the pull-up drain to the resistor on metal2
+    pullup_x = (pullup_head[0] + pullup_head[2]) / 2
+    pullup_y = (pullup_head[1] + pullup_head[3]) / 2
+    x0, y0, x1, y1 = up_metals[0]
+    rect(cell, "met1", x0, min(y0, pullup_y - 0.2), x1, max(y1, pullup_y + 0.2))
+    for x in (up_strips[0], pullup_x):
+        rect(cell, "via1", x - 0.075, pullup_y - 0.075, x + 0.075, pullup_y + 0.075)
+    rect(cell, "met1", pullup_x - 0.225, pullup_y - 0.2, pullup_x + 0.225, pullup_y + 0.2)
+    rect(cell, "met2", pullup_x - 0.2, pullup_y - 0.2, up_strips[0] + 0.2, pullup_y + 0.2)
+
+    # Run the DATA line to both driver gates
+    down_gate, up_gate = down_y(-0.32), up_y(-0.32)
+    data_line = rect(cell, "met1", data_x, down_gate - 0.2, data_x + 0.4, up_gate + 0.2)
+    for finger, y in ((down_fingers[0], down_gate), (up_fingers[0], up_gate)):
+        rect(cell, "li", data_x + 0.035, y - 0.165, finger + 0.165, y + 0.165)
+        rect(cell, "mcon", data_x + 0.115, y - half, data_x + 0.285, y + half)
+
+    # Cover every device and the well with the thick-oxide marker
+    rect(cell, "hvi", left - 0.6, ptap[0] - 0.6, right + 0.6, NTAP_Y[1] + WELL + 0.6)
+
+    # Label the ports
+    label(cell, "met1", "VDD", (left + right) / 2, sum(VDD_BUS) / 2)
+    label(cell, "met1", "VCORE", (vcore_bus[0] + vcore_bus[2]) / 2, (vcore_bus[1] + vcore_bus[3]) / 2)
+    label(cell, "met1", "DATA", data_x + 0.2, (data_line[1] + data_line[3]) / 2)
+    label(cell, "met1", "VSS", (left + right) / 2, (vss_rail[1] + vss_rail[3]) / 2)
+
+
+# Tank sizes
+TRIM_SIDE = 15.66
+HOLD0_SIDE = 21.0
+HOLD1_SIDE = 30.0
+UNIT1_PIECE = 50.01
+UNIT2_PIECE = 49.765
+TANK_STRIP_METAL = 0.26
+BIAS_WIDTH = 0.35
+
+
+def trim_row(cell, bottom, switch, pull, width=10.0):
+    """Draw a series switch between two pull-downs, all on one gate bar, with a tap below."""
+    gap = 1.0
+    switch_width = row_width(switch, 0.29)
+    pull_width = row_width(pull, 0.29)
+    x0 = -(switch_width / 2 + gap + pull_width)
+    x1 = -x0
+    top = bottom + width
+    left, left_gates, _, _ = mos_row(cell, "n", x0, top, -1, width, pull, metal=TANK_STRIP_METAL, pads=True)
+    strips, _, _, _ = mos_row(cell, "n", -switch_width / 2, top, -1, width, switch, metal=TANK_STRIP_METAL, pads=True)
+    right, right_gates, _, _ = mos_row(cell, "n", switch_width / 2 + gap, top, -1, width, pull,
+                                       metal=TANK_STRIP_METAL, pads=True)
+    rect(cell, "hvntm", x0 - 0.185, bottom - 0.185, x1 + 0.185, top + 0.185)
+
+    # Join the gates of the row
+    gate_bar = (top + 0.175, top + 0.465)
+    rect(cell, "li", left_gates[0] - 0.25, top + 0.155, right_gates[-1] + 0.25, top + 0.485)
+    rect(cell, "met1", left_gates[0] - 0.25, gate_bar[0], right_gates[-1] + 0.25, gate_bar[1])
+
+    # Lay the inner node buses over the switch, each ending over its own pull-down
+    rect(cell, "met2", left[1] - 0.13, bottom + 0.2, strips[0] + 0.13, top - 0.2)
+    rect(cell, "met2", strips[0] - 0.13, bottom + 5.3, strips[-2] + 0.16, top - 0.2)
+    rect(cell, "met2", strips[1] - 0.16, bottom + 0.2, strips[-1] + 0.13, bottom + 4.7)
+    rect(cell, "met2", strips[-1] - 0.13, bottom + 0.2, right[-2] + 0.13, top - 0.2)
+    for index, x in enumerate(strips):
+        low, high = (bottom + 5.4, top - 0.3) if index % 2 == 0 else (bottom + 0.3, bottom + 4.6)
+        cut_array(cell, "via1", x - 0.16, low - 0.085, x + 0.16, high + 0.085)
+    for x in left[1::2] + right[1::2]:
+        cut_array(cell, "via1", x - 0.16, bottom + 0.215, x + 0.16, top - 0.215)
+
+    # Tie the pull-down sources to the tap below the row
+    tap_box = (bottom - 0.91, bottom - 0.5)
+    tap(cell, "p", x0, tap_box[0], x1, tap_box[1])
+    for x in left[0::2] + right[0::2]:
+        rect(cell, "met1", x - 0.13, tap_box[0], x + 0.13, bottom + 0.3)
+    return {"x0": x0, "x1": x1, "top": top - 0.2, "tap": tap_box, "bar": gate_bar,
+            "gate0": left_gates[0] - 0.25, "gate1": right_gates[-1] + 0.25,
+            "left_exit": (left[1] - 0.13, strips[0] + 0.13),
+            "right_exit": (strips[-1] - 0.13, right[-2] + 0.13)}
+
+
+def draw_tank(cell):
+    fixed, trim = FIXED_SIDE, TRIM_SIDE
+    gap = 7.0
+    edge = gap / 2 + fixed
+    lane0, lane1 = edge + 2.2, edge + 5.2
+    trim0 = lane1 + 2.2
+    inner_riser = trim0 + trim + 1.4
+    outer_riser = inner_riser + 2.0
+    floor = -edge - 3.4
+    run1 = (floor - 2.5, floor - 1.5)
+    run2 = (floor - 4.0, floor - 3.0)
+    resistor_bottom = -edge + 2.1
+    row1_bottom = floor - 15.0
+    row2_bottom = row1_bottom - 12.2
+
+    # Place the fixed array
+    # Diagonal pieces are alike, and the array is its own mirror with OUTP and OUTN exchanged.
+    for x0 in (gap / 2, -edge):
+        for y0 in (gap / 2, -edge):
+            mim(cell, x0, y0, fixed)
+
+    # Join the bottom plates of OUTN across the centre in metal3
+    # The metal4 copy above joins the top plates of OUTP the same way.
+    for layer, inset in (("met3", -0.2), ("met4", 0.195)):
+        rect(cell, layer, -gap / 2 - 2.0 - inset, -1.0, gap / 2 + 2.0 + inset, 1.0)
+        rect(cell, layer, gap / 2 + inset, 0.0, gap / 2 + 2.0 + inset, gap / 2 + inset + 0.1)
+        rect(cell, layer, -gap / 2 - inset, 0.0, -gap / 2 - 2.0 - inset, -gap / 2 - inset - 0.1)
+
+    # Run the top plate of OUTN over the array and the bottom plate of OUTP under it
+    rect(cell, "met4", -gap / 2 - 2.195, edge - 0.3, -gap / 2 - 0.195, edge + 2.2)
+    rect(cell, "met4", -gap / 2 - 2.195, edge + 0.7, lane1, edge + 2.2)
+    rect(cell, "met3", gap / 2 - 0.2, -edge + 0.1, gap / 2 + 1.8, -edge - 3.4)
+    rect(cell, "met3", -lane1 - 0.7, -edge - 3.4, gap / 2 + 1.8, -edge - 1.9)
+    cut_array(cell, "via3", -lane1, -edge - 3.4, -lane0, -edge - 1.9)
+
+    # Draw each side, OUTP on the left and OUTN on the right
+    for side in (-1, 1):
+        tank = "OUTP" if side < 0 else "OUTN"
+
+        # Run the tank lane down the side of the array
+        lane_top = edge + 2.2
+        rect(cell, "met4", side * lane0, lane_top, side * lane1, -edge - 3.4)
+        label(cell, "met4", tank, side * (lane0 + lane1) / 2, lane_top - 1.0)
+
+        # Tie the outer plates of the array to the lane
+        middle = gap / 2 + fixed / 2
+        rect(cell, "met3", side * (edge + 0.1), middle - 2.0, side * lane1, middle + 2.0)
+        cut_array(cell, "via3", side * lane0, middle - 2.0, side * lane1, middle + 2.0)
+        rect(cell, "met4", side * (edge - 0.3), -middle - 2.0, side * lane0, -middle + 2.0)
+
+        # Place the trim pieces, the 2x unit above the 1x
+        for index, centre in enumerate((trim + 2.0, 0.0, -trim - 2.0)):
+            x0 = side * (trim0 + trim / 2) - trim / 2
+            mim(cell, x0, centre - trim / 2, trim)
+            rect(cell, "met4", side * (trim0 + 0.3), centre - 2.0, side * lane0, centre + 2.0)
+            riser = outer_riser if index < 2 else inner_riser
+            rect(cell, "met3", side * (trim0 + trim), centre - 2.0, side * (riser + 1.0), centre + 2.0)
+
+        # Run the inner nodes down to the switch rows
+        rect(cell, "met3", side * outer_riser, trim + 4.0, side * (outer_riser + 1.0), run2[0])
+        rect(cell, "met3", side * inner_riser, -trim, side * (inner_riser + 1.0), run1[0])
+        via_stack(cell, side * outer_riser, run2[0], side * (outer_riser + 1.0), run2[1], "met2", "met3")
+        via_stack(cell, side * inner_riser, run1[0], side * (inner_riser + 1.0), run1[1], "met2", "met3")
+
+        # Draw the bias resistors under the lane, the 1x unit inside the 2x
+        # Every end sits at the bottom, the 2x inner node outermost and the tank node in the middle.
+        # The six pieces share one implant, so each resistor is drawn without its own.
+        centre = (lane0 + lane1) / 2
+        place = [side * (centre + (2.5 - index) * 0.83) for index in range(6)]
+        for low, high, piece, pieces in ((0, 1, UNIT2_PIECE, 2), (2, 5, UNIT1_PIECE, 4)):
+            poly_resistor(cell, min(place[low], place[high]) - BIAS_WIDTH / 2, resistor_bottom - HEAD,
+                          BIAS_WIDTH, piece, pieces, pitch=0.83, implant=False)
+        resistor_implant(cell, side * (centre + 2.25), resistor_bottom - HEAD,
+                         side * (centre - 2.25), resistor_bottom + UNIT1_PIECE + HEAD)
+
+        # Join the resistor ends to the runs and the tank node
+        head = resistor_bottom + 0.05
+        for x, run in ((place[0], run2), (place[5], run1)):
+            rect(cell, "met1", x - 0.125, run[0], x + 0.125, head)
+            via_stack(cell, x - 0.2, run[0], x + 0.2, run[1], "met1", "met2")
+        tank_bar = (-edge - 3.3, -edge - 2.0)
+        low, high = min(place[1], place[2]), max(place[1], place[2])
+        rect(cell, "met1", low - 0.125, tank_bar[0], high + 0.125, head)
+        via_stack(cell, low - 0.3, tank_bar[0], high + 0.3, tank_bar[1], "met1", "met3")
+        if side > 0:
+            rect(cell, "met3", lane0 - 0.7, -edge - 3.4, lane1 + 0.7, -edge - 1.9)
+            cut_array(cell, "via3", lane0, -edge - 3.4, lane1, -edge - 1.9)
+
+    # Draw the switch rows, the 1x unit above the 2x
+    row1 = trim_row(cell, row1_bottom, 29, 2)
+    row2 = trim_row(cell, row2_bottom, 59, 4)
+    rect(cell, "hvi", row2["x0"] - 0.4, row2_bottom - 1.1, row2["x1"] + 0.4, row1_bottom + 10.65)
+
+    # Carry the inner nodes up to their runs
+    for row, run, riser in ((row1, run1, inner_riser), (row2, run2, outer_riser)):
+        for side, (x0, x1) in ((-1, row["left_exit"]), (1, row["right_exit"])):
+            rect(cell, "met2", x0, row["top"], x1, run[1])
+            rect(cell, "met2", side * riser, run[0], x1 if side < 0 else x0, run[1])
+
+    # Place the gate holds, TRIM1 on the left and TRIM0 on the right
+    hold1 = (row2["x0"] - 2.9 - HOLD1_SIDE, floor - 6.0 - HOLD1_SIDE)
+    hold0 = (row2["x1"] + 2.9, floor - 7.0 - HOLD0_SIDE)
+    mim(cell, *hold1, HOLD1_SIDE)
+    mim(cell, *hold0, HOLD0_SIDE)
+    label(cell, "met4", "TRIM1", hold1[0] + HOLD1_SIDE / 2, hold1[1] + HOLD1_SIDE / 2)
+    label(cell, "met4", "TRIM0", hold0[0] + HOLD0_SIDE / 2, hold0[1] + HOLD0_SIDE / 2)
+
+    # Feed TRIM1 from the 2x gate bar to its hold
+    bar = row2["bar"]
+    stack = row2["x0"] - 1.3, row2_bottom + 3.1
+    rect(cell, "met1", stack[0], bar[0], row2["gate0"], bar[1])
+    rect(cell, "met1", stack[0], stack[1], stack[0] + 0.5, bar[1])
+    via_stack(cell, stack[0], stack[1], stack[0] + 0.8, stack[1] + 0.8, "met1", "met4")
+    rect(cell, "met4", hold1[0] + HOLD1_SIDE - 0.3, stack[1], stack[0] + 0.8, stack[1] + 0.8)
+
+    # Feed TRIM0 from the 1x gate bar to its hold
+    bar = row1["bar"]
+    stack = row1["x1"] + 1.1, row1_bottom + 9.85
+    rect(cell, "met1", row1["gate1"], bar[0], stack[0] + 0.8, bar[1])
+    via_stack(cell, stack[0], stack[1], stack[0] + 0.8, stack[1] + 0.8, "met1", "met4")
+    rect(cell, "met4", stack[0], stack[1], hold0[0] + 2.2, stack[1] + 0.8)
+    rect(cell, "met4", hold0[0] + 0.7, hold0[1] + HOLD0_SIDE - 0.3, hold0[0] + 2.2, stack[1] + 0.8)
+
+    # Tie the taps to the hold bottom plates
+    for row in (row1, row2):
+        low, high = row["tap"]
+        for side in (-1, 1):
+            end = row["x0"] if side < 0 else row["x1"]
+            via_stack(cell, end, low - 0.2, end - side * 0.8, high + 0.2, "met1", "met3")
+            plate = hold1[0] + HOLD1_SIDE if side < 0 else hold0[0]
+            rect(cell, "met3", end, low - 0.2, plate + side * 0.4, high + 0.2)
+    rect(cell, "met3", row2["x1"], row2["tap"][0] - 0.2, hold0[0] + 0.4, hold0[1] + 0.4)
+    label(cell, "met1", "VSS", 0.0, sum(row1["tap"]) / 2)
+
+    # Leave VDD as a labelled piece that reaches no device
+    rect(cell, "met1", hold0[0] + 5.0, row2_bottom - 6.3, hold0[0] + 17.0, row2_bottom - 5.3)
+    label(cell, "met1", "VDD", hold0[0] + 11.0, row2_bottom - 5.8)
+
+
+def main():
+    os.makedirs("build/gds", exist_ok=True)
+    for name, draw in (("sablo_core", draw_core), ("sablo_header", draw_header), ("sablo_tank", draw_tank)):
+        print(f"drawing {name}")
+        library = gdstk.Library(name, unit=1e-6, precision=1e-9)
+        cell = library.new_cell(name)
+        draw(cell)
+        path = f"build/gds/{name}.gds"
+        library.write_gds(path)
+        (x0, y0), (x1, y1) = cell.bounding_box()
+        print(f"{name}: {x1 - x0:.2f} x {y1 - y0:.2f} um, from ({x0:.2f}, {y0:.2f}) to ({x1:.2f}, {y1:.2f}), "
+              f"written to {path}")
+
+
+if __name__ == "__main__":
+    main()
