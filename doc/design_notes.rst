@@ -34,7 +34,10 @@ Crowbar and half-level latch in the comparator buffers
    Static inverter buffers drew 5.6 to 12.7 fF a cycle of crowbar current. A dynamic buffer with its pull-down to VSS was discharged by the losing output's overshoot (about 1.1 V at ff, 105 C) and left the latch at a mid level, at up to 200 fF a cycle. Each buffer pull-down now returns to the other output, an equalizing switch joins the outputs during reset, and the clocked precharge device sits next to the buffer node.
 
 Comparator input offset
-   The minimum-size input pair (0.5/0.5 um) has 33 mV sigma of offset in the ``tt_mm`` section. It was kept because the idle detector margin is 0.2 V at 2.7 V and the flag threshold sits well under the smallest allowed amplitude. About 12 times the gate area would be needed for 10 mV sigma, at a cost in kickback and switched charge.
+   The minimum-size input pair (0.5/0.5 um) has 38 to 40 mV sigma of offset over 30 fixed-seed mismatch samples with the detector's loads (``offset`` bench, schematic, tt, slow and fast). Without mismatch the offset is under 0.5 mV, so it has no systematic part, and the -12 mV mean of the 30 samples lies within 1.7 standard errors of zero. It was kept because the idle detector margin is at least 0.19 V at 2.7 V and the flag threshold sits well under the smallest allowed amplitude. About 12 times the gate area would be needed for 10 mV sigma, at a cost in kickback and switched charge.
+
+Comparator decisions with both inputs low
+   At 2.7 V, slow, -40 C, REF sits at 0.62 V and PK at 0 V while the carrier is off. In 3 of 30 keying mismatch samples the comparator then raised OK, and with REF at 0.6 V and PK swept up from 0 V, 12 of 30 comparator-only samples decided high at least once (``low_input`` bench). In a failing sample the outputs, equalized at 0.83 V, start each evaluation with out_ref ahead although drain_pk is the higher drain, so the mismatch of the minimum-size latch and buffer devices outweighs the input pair. Wider input devices (2/1 um) made it worse (14 of 30) and a shorter tail limit (L 0.5 um) only eased it (8 of 30), in runs of the same bench on modified copies of the comparator that were not kept. It is open.
 
 Comparator nodes beyond the rails
    At 5.25 V the precharged comparator nodes overshoot VDD and the StrongARM outputs undershoot VSS on the clock edges, because the 1 ns clock edge couples through the gate overlap of the clocked devices into nodes that nothing holds at that moment. The row ``comparator_gate_stress`` keeps the case, and it is open. The attempts so far:

@@ -165,4 +165,4 @@ Mismatch
 
 The offset has no systematic part. Without mismatch it is under 0.5 mV at every corner, and the 30-sample mean lies within 1.7 standard errors (7 mV) of zero. The -18.6 mV mean of the earlier 10 samples was the draw. The same seeds serve every corner, so the three means are not independent.
 
-The slow keying samples and the ``low_input`` run show a fault of the comparator. With both inputs near VSS, which is where PK and REF sit while the carrier is off at 2.7 V, some mismatch samples decide high. It stands open in ``signoff/pending`` as ``comparator_low_input``, and the studies rows ``keying_mismatch`` and ``low_input_mismatch`` keep failing until the comparator is mended.
+The slow keying samples and the ``low_input`` run show a fault of the comparator. With both inputs near VSS, which is where PK and REF sit while the carrier is off at 2.7 V, some mismatch samples decide high. In one failing sample (``low_input``, slow, sample 12) the outputs, equalized at 0.83 V, start each evaluation with out_ref ahead of out_pk although drain_pk is the higher drain, so the mismatch of the minimum-size latch and buffer devices outweighs the input pair's differential current at this common mode. No fix has been tried yet. It stands open in ``signoff/pending`` as ``comparator_low_input``, and the studies rows ``keying_mismatch`` and ``low_input_mismatch`` keep failing until the comparator is mended.
