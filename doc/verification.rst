@@ -1,7 +1,7 @@
 Verification beyond sign-off
 ============================
 
-The sign-off run holds every row at the tt, slow and fast corners. The runs below go further: the crossings that the specification's ranges allow, the supply through a package, and longer mismatch runs. They are make targets of their own, run through ``signoff sim`` on the configuration ``signoff/studies/sablo_studies.toml``, which CI does not run. Every figure names its source. The schematic runs were made on 2026-12-25 at commit 6b8d92d (header with the slow pull-up, before the layout), and the extracted runs on the same day on the drawn core, header and tank.
+The sign-off run holds every row at the tt, slow and fast corners. The runs below go further: the crossings that the specification's ranges allow, the supply through a package, and longer mismatch runs. They are make targets of their own, run through ``signoff sim`` on the configuration ``signoff/studies/sablo_studies.toml``, which CI does not run. Every figure names its source. The schematic runs were made on 2026-12-25 at commit 6b8d92d (header with the slow pull-up, before the layout), and the extracted runs on the same day at commit 8e656bf on the drawn core, header and tank.
 
 Crossings of the ranges
 -----------------------
@@ -109,6 +109,102 @@ The block benches at the same four crossings, schematic:
 - ``tank``: code 2 is 5.86 to 5.87 pF at sf and fs, 5.18 pF with cap low and 6.58 pF with cap high, with a Q of 1009 to 1774. The capacitance moves by under 0.2% between the supply ends.
 - ``detector``: the smallest differential amplitude that raises the flag is 0.71 to 1.20 V at 2.7 V and 1.21 to 1.74 V at 5.25 V. The sf process at 5.25 V and 105 C needs 1.74 V, the closest approach to the 1.8 V limit of any run. An idle PK sits 0.19 to 0.41 V below REF at 2.7 V.
 - ``comparator``: every decision is right, the clock-to-flag delay is 2.2 to 8.3 ns, and the steady switched charge is 10.3 to 15.6 fF a cycle. The oxide stress at 5.25 V is 5.56 to 5.77 V (sf, 105 C), which stands open as ``comparator_gate_stress``.
+
+Extracted core, header and tank, with the detector and comparator schematics, after the layout (commit 8e656bf):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Amplitude (V)
+     - Peak core abs(Vgs) (V)
+     - t90 (ns)
+     - Frequency (MHz)
+     - Lowest tank node (V)
+     - Flag rise, fall (ns)
+     - Errors
+   * - sf, 2.7 V
+     - 2.32 to 2.47
+     - 2.61
+     - 28.1 to 38.0
+     - 300.6 to 300.9
+     - -0.046
+     - 48.2 to 59.6, 89.1 to 92.6
+     - 0
+   * - sf, 5.25 V
+     - 4.86 to 5.12
+     - 5.21
+     - 18.2 to 26.1
+     - 299.4 to 300.4
+     - -0.140
+     - 35.4 to 42.5, 105.3 to 106.8
+     - 0
+   * - fs, 2.7 V
+     - 2.33 to 2.50
+     - 2.60
+     - 28.1 to 38.1
+     - 300.4 to 300.7
+     - -0.022
+     - 47.1 to 57.0, 106.0 to 111.9
+     - 0
+   * - fs, 5.25 V
+     - 4.86 to 5.13
+     - 5.20
+     - 18.2 to 26.1
+     - 299.3 to 300.4
+     - -0.100
+     - 35.0 to 42.1, 114.2 to 116.2
+     - 0
+   * - ss, res and cap low, 2.7 V
+     - 2.33 to 2.50
+     - 2.61
+     - 28.2 to 37.6
+     - 317.5 to 317.7
+     - -0.026
+     - 48.5 to 58.1, 81.7 to 85.6
+     - 0
+   * - ss, res and cap low, 5.25 V
+     - 4.95 to 5.23
+     - 5.26
+     - 17.2 to 23.2
+     - 315.3 to 316.8
+     - -0.142
+     - 34.5 to 40.2, 90.6 to 92.5
+     - 0
+   * - ff, res and cap high, 2.7 V
+     - 2.32 to 2.48
+     - 2.60
+     - 29.5 to 40.0
+     - 285.2 to 285.5
+     - -0.022
+     - 47.9 to 59.6, 113.0 to 119.9
+     - 0
+   * - ff, res and cap high, 5.25 V
+     - 4.77 to 5.03
+     - 5.15
+     - 20.8 to 29.2
+     - 284.7 to 285.4
+     - -0.100
+     - 37.1 to 44.6, 130.4 to 131.7
+     - 0
+   * - ff, 2.7 V, res and cap low
+     - 2.40 to 2.56
+     - 2.64
+     - 23.5 to 31.3
+     - 316.6 to 317.2
+     - -0.036
+     - 42.4 to 51.6, 85.2 to 87.5
+     - 0
+   * - ss, 5.25 V, res and cap high
+     - 4.76 to 5.03
+     - 5.15
+     - 22.5 to 29.3
+     - 284.7 to 285.5
+     - -0.118
+     - 37.7 to 45.7, 123.3 to 124.0
+     - 0
+
+Every crossing holds every row's limit again. The extracted circuit starts faster (t90 up to 40.0 ns against 46.2 ns on the schematic), and its tank nodes dip less at the off edge. The trim gates peak at 5.34 V at 5.25 V. On the extracted tank, code 2 is 5.78 pF at sf and fs, 5.14 pF with cap low and 6.46 pF with cap high, with a Q of 867 to 1315. The detector and comparator are not drawn, so their block runs are the schematic runs above.
 
 Supply through a package
 ------------------------
