@@ -9,7 +9,8 @@ xmn2 drainn OUTP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 nf=12 ad=10.2 a
 
 * PMOS cross pair
 * gm/ID 5 at L 0.5, ss -40C, VSG 1.45 V (40 uS/um): 160 um carries the NMOS current at that trip point,
-* so gm_n + gm_p is about 13 mS cold and 10.6 mS hot against the 7.5 mS budget
+* so gm_n + gm_p is 12.5 mS cold and 9.7 mS hot at the slow corner (core_gm bench, extracted) against
+* the 7.5 mS budget
 xmp1 drainp OUTN VCORE VCORE sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 nf=32 ad=27.2 as=27.2 pd=170.88 ps=170.88
 xmp2 drainn OUTP VCORE VCORE sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 nf=32 ad=27.2 as=27.2 pd=170.88 ps=170.88
 

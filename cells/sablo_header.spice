@@ -19,8 +19,9 @@ xrslow4 slow3 slow4 VSS sky130_fd_pr__res_high_po w=0.35 l=8.616
 xrslow5 slow4 GATE VSS sky130_fd_pr__res_high_po w=0.35 l=8.616
 
 * Header switch
-* Triode at VSG 2.7 V, ss -40C (89 uA/um at 1.35 V in the L 0.5 table): 400 um drops 0.05 V cold
-* and 0.07 V at 105 C while oscillating at 2.7 V, under the 0.1 V budget
+* Triode at VSG 2.7 V, ss -40C (89 uA/um at 1.35 V in the L 0.5 table): 400 um drops 0.058 V cold
+* and 0.086 V at 105 C under the 3.2 mA core current at 2.7 V (header_drop bench, extracted, slow),
+* under the 0.1 V budget
 xmsw VCORE GATE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
 
 .ends sablo_header
