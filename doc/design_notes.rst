@@ -66,3 +66,6 @@ Header pull-up drawn in pieces
 
 Layout slips caught by LVS and DRC
    A resistor marker drawn 0.16 um longer than the body extracted as l = 1.66 um against 1.5 um, so every marker is now drawn from contact edge to contact edge. Implant boxes built before the corners of a mirrored row were sorted shrank into slivers (nsdm.2 and psdm.2) and turned two bias pieces into plain poly. Overlapping via stacks where a source bus met a supply trunk broke via.1a and via.2. A TRIM1 hold plate whose VSS strap stopped 0.2 um short floated in LVS.
+
+Flag threshold against the comparator offset
+   A carrier of 1.8 V, the smallest that the specification allows, must raise the flag whatever the comparator's offset. With 40 mV sigma on PK, three sigma costs 0.24 V of differential amplitude, so the project's row ``flag_threshold`` holds the smallest amplitude that raises the flag to 1.56 V. The sign-off corners give at most 1.50 V (slow, 5.25 V, 105 C, detector bench). The sf crossing at 5.25 V needs 1.72 V at -40 C and 1.75 V at 105 C (``make crossings``, commit 8e656bf) and misses the row, because VTH is a fixed 0.6 VDD while the tank common mode at the trip point moves with the skew of NMOS against PMOS. The carrier there is above 4.8 V and the keying rows hold, so the flag still follows the data. The case stands open as ``flag_threshold_crossing``.
