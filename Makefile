@@ -6,8 +6,17 @@ SIGNOFF ?= signoff
 STUDIES := signoff/studies/sablo_studies.toml
 PACKAGE := --at package_nh=1 --at package_ohm=0.5
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+comma := ,
 
-.PHONY: all gmid layout plots startup supply tank detector comparator crossings mismatch unit test clean
+# Write which command, day and commit made a run folder
+define stamp
+	@mkdir -p $(1)
+	@printf 'command: %s\ndate: %s\ncommit: %s%s\n' '$(2)' "$$(date -u +%Y-%m-%d)" \
+	  "$$(git rev-parse --short HEAD 2>/dev/null || echo unknown)" \
+	  "$$(git diff --quiet HEAD -- . 2>/dev/null || echo ' with uncommitted changes')" > $(1)/run.txt
+endef
+
+.PHONY: all gmid layout plots startup supply tank detector comparator crossings mismatch sweeps datasheet-runs datasheet unit test clean
 
 all: gmid layout
 
@@ -60,7 +69,50 @@ mismatch:
 	@mkdir -p build/studies
 	$(SIGNOFF) sim $(STUDIES) keying --corner slow,fast --samples 30 --out build/studies/mismatch_keying | tee build/studies/mismatch_keying.log
 	$(SIGNOFF) sim $(STUDIES) offset --corner tt,slow,fast --samples 30 --out build/studies/mismatch_offset | tee build/studies/mismatch_offset.log
+	$(call stamp,build/studies/mismatch_offset,signoff sim $(STUDIES) offset --corner tt$(comma)slow$(comma)fast --samples 30)
 	$(SIGNOFF) sim $(STUDIES) low_input --corner slow --samples 30 --out build/studies/mismatch_low_input | tee build/studies/mismatch_low_input.log
+
+# Supply, trim and mismatch sweeps, outside sign-off
+SWEEPS := signoff/studies/sablo_sweeps.toml
+SWEEP_JOBS ?= 4
+SWEEP_SUPPLY = $(SIGNOFF) sim $(SWEEPS) startup model --samples 0 -j $(SWEEP_JOBS) --out build/studies/sweeps_supply
+SWEEP_TRIM = $(SIGNOFF) sim $(SWEEPS) startup_trim model_trim --samples 0 -j $(SWEEP_JOBS) --out build/studies/sweeps_trim
+SWEEP_MISMATCH = $(SIGNOFF) sim $(SWEEPS) startup_mismatch --samples 30 -j $(SWEEP_JOBS) --out build/studies/sweeps_mismatch
+
+# Each sweep runs to its end and is stamped even when a point fails, so that
+# its failures are kept, and the target fails afterwards.
+sweeps: SHELL := /bin/bash
+sweeps: layout
+	@mkdir -p build/studies
+	set -o pipefail; $(SWEEP_SUPPLY) 2>&1 | tee build/studies/sweeps_supply.log; echo $$? > build/studies/sweeps_supply.status
+	$(call stamp,build/studies/sweeps_supply,$(SWEEP_SUPPLY))
+	set -o pipefail; $(SWEEP_TRIM) 2>&1 | tee build/studies/sweeps_trim.log; echo $$? > build/studies/sweeps_trim.status
+	$(call stamp,build/studies/sweeps_trim,$(SWEEP_TRIM))
+	set -o pipefail; $(SWEEP_MISMATCH) 2>&1 | tee build/studies/sweeps_mismatch.log; echo $$? > build/studies/sweeps_mismatch.status
+	$(call stamp,build/studies/sweeps_mismatch,$(SWEEP_MISMATCH))
+	@for sweep in supply trim mismatch; do \
+	  status=$$(cat build/studies/sweeps_$$sweep.status 2>/dev/null); \
+	  if [ "$$status" != 0 ]; then echo "sweeps_$$sweep: signoff sim exited $${status:-without a status}, see build/studies/sweeps_$$sweep.log"; failed=1; fi; \
+	done; exit $${failed:-0}
+
+# Flag threshold, comparator noise and power-up for the datasheet
+DATASHEET_DETECTOR = $(SIGNOFF) sim $(STUDIES) detector --corner tt,slow,fast --at vdd=2.7,3.3,4.2,5.25 --at temp=-40,105 --samples 0 -j 2 --out build/studies/datasheet_detector
+DATASHEET_NOISE = $(SIGNOFF) sim $(STUDIES) comparator_noise --corner tt,slow,fast --samples 0 -j 2 --out build/studies/datasheet_noise
+DATASHEET_POWERUP = $(SIGNOFF) sim $(STUDIES) powerup --corner tt,slow,fast --at ramp_us=1,10 --samples 0 -j 2 --out build/studies/datasheet_powerup
+
+datasheet-runs: SHELL := /bin/bash
+datasheet-runs: layout
+	@mkdir -p build/studies
+	set -o pipefail; $(DATASHEET_DETECTOR) 2>&1 | tee build/studies/datasheet_detector.log
+	$(call stamp,build/studies/datasheet_detector,$(DATASHEET_DETECTOR))
+	set -o pipefail; $(DATASHEET_NOISE) 2>&1 | tee build/studies/datasheet_noise.log
+	$(call stamp,build/studies/datasheet_noise,$(DATASHEET_NOISE))
+	set -o pipefail; $(DATASHEET_POWERUP) 2>&1 | tee build/studies/datasheet_powerup.log
+	$(call stamp,build/studies/datasheet_powerup,$(DATASHEET_POWERUP))
+
+# Datasheet and the README results from the recorded runs, no simulation
+datasheet:
+	$(PYTHON) -m sablo.datasheet
 
 unit:
 	$(PYTHON) -m pytest -v tests
@@ -71,6 +123,10 @@ test: all unit
 	  start=$$(date +%s); \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config; \
+	  name=$$(basename $$config .toml); \
+	  printf 'command: signoff run %s\ndate: %s\ncommit: %s%s\n' "$$config" "$$(date -u +%Y-%m-%d)" \
+	    "$$(git rev-parse --short HEAD 2>/dev/null || echo unknown)" \
+	    "$$(git diff --quiet HEAD -- . 2>/dev/null || echo ' with uncommitted changes')" > build/signoff/$$name/run.txt; \
 	  echo "wall time of $$config: $$(( $$(date +%s) - start )) s"; \
 	done
 

@@ -15,6 +15,8 @@ INDUCTANCE_H = 45e-9
 SWEEP_SPAN = 1.3
 SWEEP_POINTS = 521
 ANGLE_POINTS = 721
+NOMINAL_CODE = 2
+TRIM_OHM = 10e3
 
 
 class ModelError(Exception):
@@ -111,6 +113,29 @@ def solve(voltage, current, resistance, supply_current, core_supply):
     return free, settled, vcore
 
 
+def trim_code(value):
+    """The trim code as an integer from 0 to 3, from a number or its text."""
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ModelError(f"the trim code must be 0, 1, 2 or 3, not {value!r}") from None
+    if not (math.isfinite(number) and number.is_integer() and 0 <= number <= 3):
+        raise ModelError(f"the trim code must be 0, 1, 2 or 3, not {value!r}")
+    return int(number)
+
+
+def trim_levels(code):
+    """TRIM1 and TRIM0 of a code, each 0 or 1."""
+    code = trim_code(code)
+    return code // 2, code % 2
+
+
+def error_pct(predicted, simulated):
+    if not (math.isfinite(predicted) and math.isfinite(simulated)) or simulated <= 0:
+        raise ModelError(f"cannot compare {predicted!r} with {simulated!r}")
+    return 100 * abs(predicted - simulated) / simulated
+
+
 def check_supply(supply):
     if supply is None or not math.isfinite(supply) or supply <= 0:
         raise ModelError(f"the core supply must be a positive voltage, not {supply!r}")
@@ -192,14 +217,16 @@ print @m.xprobe.msky130_fd_pr__nfet_g5v0d10v5[vth]
     return rows[:, 0], rows[:, 1], rows[:, 3], rows[:, 2], threshold
 
 
-def tank_run(header, netlist, vdd, folder, with_core):
+def tank_run(header, netlist, vdd, code, folder, with_core):
     """Resonance and parallel resistance of the tank, with the trim code biased as on the chip."""
     core = "vdata data 0 {vdd}\nxheader vdd vcore data 0 sablo_header\nxcore vcore outp outn 0 sablo_core\n".format(vdd=vdd) if with_core else ""
+    trim1, trim0 = trim_levels(code)
     text = header_lines(header, netlist) + f"""
 vdd vdd 0 {vdd}
-vtrim1 trim1_source 0 {vdd}
-rtrim1 trim1_source trim1 10k
-rtrim0 trim0 0 10k
+vtrim1 trim1_source 0 {vdd * trim1}
+rtrim1 trim1_source trim1 {TRIM_OHM:g}
+vtrim0 trim0_source 0 {vdd * trim0}
+rtrim0 trim0_source trim0 {TRIM_OHM:g}
 xtank outp outn trim0 trim1 vdd 0 sablo_tank
 {core}lcommonp bias outp 100u
 lcommonn bias outn 100u
@@ -222,14 +249,37 @@ meas ac loss find conductance at=resonance
     return printed(output, "resonance"), 1 / printed(output, "loss")
 
 
-def transistor_amplitude(header, netlist, vdd, folder):
-    """Differential peak of the whole circuit, from the start-up bench's stimulus."""
-    body = (ROOT / "bench/startup.sp").read_text().split("\n", 1)[1]
+TRANSISTOR_CONTROL = """.control
+save v(outp) v(outn)
+tran 20p 500n
+let vdiff = v(outp) - v(outn)
+let vdiff_abs = abs(vdiff)
+meas tran transistor max vdiff_abs from=400n to=500n
+meas tran period20 trig vdiff val=0 rise=1 td=400n targ vdiff val=0 rise=21 td=400n
+.endc"""
+
+
+def transistor_deck(bench_text, vdd, code):
+    """The start-up bench at this supply and trim code, cut to the amplitude and period measures."""
+    body = bench_text.split("\n", 1)[1]
     body = body.replace(".include ../cells/sablo_top.spice", "").replace(".include transformer.spice", "")
-    body = body.replace(".param vdd=3.3", f".param vdd={vdd}")
-    body = re.sub(r"(?s)^\.control.*?^\.endc", ".control\nsave v(outp) v(outn)\ntran 20p 500n\nlet vdiff = abs(v(outp) - v(outn))\nmeas tran transistor max vdiff from=400n to=500n\n.endc", body, flags=re.M)
+    body, count = re.subn(r"(?m)^\.param vdd=\S+ code=\S+[ \t]*$", f".param vdd={vdd} code={trim_code(code)}", body)
+    if count != 1:
+        raise ModelError(f"the start-up bench has {count} lines '.param vdd=... code=...', not one")
+    body, count = re.subn(r"(?ms)^\.control\b.*?^\.endc\b", lambda _: TRANSISTOR_CONTROL, body)
+    if count != 1:
+        raise ModelError(f"the start-up bench has {count} control blocks, not one")
+    return body
+
+
+def transistor_run(header, netlist, vdd, code, folder):
+    """Differential peak and frequency of the whole circuit, from the start-up bench's stimulus."""
+    body = transistor_deck((ROOT / "bench/startup.sp").read_text(), vdd, code)
     output = run_deck(header_lines(header, netlist) + body, folder, "transistors")
-    return printed(output, "transistor")
+    period = printed(output, "period20") / 20
+    if period <= 0:
+        raise ModelError(f"the transistor run gave a period of {period!r} s")
+    return printed(output, "transistor"), 1 / period
 
 
 def main(argv=None):
@@ -237,11 +287,13 @@ def main(argv=None):
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--vdd", type=float, default=float(os.environ["SIGNOFF_VDD"]) if os.environ.get("SIGNOFF_VDD") else None)
+    parser.add_argument("--code", default=os.environ.get("SIGNOFF_CODE", str(NOMINAL_CODE)))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/model"))
     args = parser.parse_args(argv)
     try:
         if args.vdd is None or args.vdd <= 0:
             raise ModelError(f"the supply must be a positive voltage, not {args.vdd!r}")
+        code = trim_code(args.code)
         for what in ("header", "netlist"):
             if not getattr(args, what) or not Path(getattr(args, what)).is_file():
                 raise ModelError(f"no {what} file: {getattr(args, what)!r}")
@@ -252,18 +304,19 @@ def main(argv=None):
         # Sweep the pair, then the tank alone and with the core
         progress("sweeping the core I-V")
         voltage, current, supply_current, core_supply, threshold = core_sweep(header, netlist, args.vdd, folder)
-        progress("running the tank")
-        _, resistance = tank_run(header, netlist, args.vdd, folder, with_core=False)
-        frequency, _ = tank_run(header, netlist, args.vdd, folder, with_core=True)
+        progress(f"running the tank at code {code}")
+        _, resistance = tank_run(header, netlist, args.vdd, code, folder, with_core=False)
+        frequency, _ = tank_run(header, netlist, args.vdd, code, folder, with_core=True)
 
         # Solve, then compare with the transistors
         free, predicted, vcore = solve(voltage, current, resistance, supply_current, core_supply)
         progress(f"tank {resistance:.1f} ohm, VCORE {vcore:.3f} V over the cycle, Vtn {threshold:.3f} V")
-        progress("running the whole circuit")
-        simulated = transistor_amplitude(header, netlist, args.vdd, folder)
+        progress(f"running the whole circuit at code {code}")
+        simulated, simulated_frequency = transistor_run(header, netlist, args.vdd, code, folder)
         if simulated <= 0:
             raise ModelError("the transistor circuit did not oscillate")
-        error = 100 * abs(predicted - simulated) / simulated
+        error = error_pct(predicted, simulated)
+        frequency_error = error_pct(frequency, simulated_frequency)
     except (ModelError, OSError, ValueError) as failure:
         print(f"model: FAILED: {failure}", file=sys.stderr)
         return 1
@@ -276,6 +329,8 @@ def main(argv=None):
     print(f"transistor_amplitude_v = {simulated:.6g}")
     print(f"amplitude_error_pct = {error:.6g}")
     print(f"frequency_mhz = {frequency / 1e6:.6g}")
+    print(f"transistor_frequency_mhz = {simulated_frequency / 1e6:.6g}")
+    print(f"frequency_error_pct = {frequency_error:.6g}")
     print(f"tank_resistance_ohm = {resistance:.6g}")
     print(f"equation_nine_v = {equation_nine(vcore, threshold):.6g}")
     return 0

@@ -160,3 +160,53 @@ def test_command_fails_without_supply_or_files(arguments, tmp_path):
                           cwd=ROOT, capture_output=True, text=True, env={"PATH": "/usr/bin:/bin"})
     assert done.returncode != 0
     assert "=" not in done.stdout
+
+
+@pytest.mark.parametrize("code, levels", [(0, (0, 0)), (1, (0, 1)), (2, (1, 0)), (3, (1, 1)), ("3.0", (1, 1))])
+def test_trim_levels_of_each_code(code, levels):
+    print(f"code {code!r} sets TRIM1, TRIM0 to {levels}")
+    assert model.trim_levels(code) == levels
+
+
+@pytest.mark.parametrize("code", [-1, 4, 1.5, "two", None, float("nan")])
+def test_bad_code_fails(code):
+    print(f"code {code!r} must fail")
+    with pytest.raises(model.ModelError):
+        model.trim_code(code)
+
+
+def test_transistor_deck_takes_supply_and_code():
+    print("the start-up bench at 4.2 V and code 1, cut to the amplitude and period measures")
+    deck = model.transistor_deck((ROOT / "bench/startup.sp").read_text(), 4.2, 1)
+    assert ".param vdd=4.2 code=1\n" in deck
+    assert "code=2" not in deck
+    assert deck.count(".control") == 1
+    assert "meas tran period20" in deck and "wrdata" not in deck
+
+
+def test_transistor_deck_without_parameter_line_fails():
+    print("a bench with no '.param vdd=... code=...' line must fail")
+    text = (ROOT / "bench/startup.sp").read_text().replace(".param vdd=3.3 code=2", ".param vdd=3.3")
+    with pytest.raises(model.ModelError):
+        model.transistor_deck(text, 3.3, 2)
+
+
+def test_error_against_transistors():
+    print("3.3 V against 3.0 V is 10 percent, in either order of size")
+    assert model.error_pct(3.3, 3.0) == pytest.approx(10.0)
+    assert model.error_pct(2.7, 3.0) == pytest.approx(10.0)
+    with pytest.raises(model.ModelError):
+        model.error_pct(3.0, 0.0)
+
+
+@pytest.mark.parametrize("option, environment", [(["--code", "4"], {}), ([], {"SIGNOFF_CODE": "-1"})])
+def test_command_fails_on_bad_code(option, environment, tmp_path):
+    print(f"command with {option} and {environment} must fail and print no figure")
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    done = subprocess.run([sys.executable, "-m", "sablo.model", "--vdd", "3.3", *option, "--header", str(header),
+                           "--netlist", str(header), "--folder", str(tmp_path)],
+                          cwd=ROOT, capture_output=True, text=True, env={"PATH": "/usr/bin:/bin", **environment})
+    assert done.returncode != 0
+    assert "trim code" in done.stderr
+    assert "=" not in done.stdout

@@ -1,0 +1,3 @@
+Test case comparator
+.include ../cells/sablo_comparator.spice
+.end

@@ -1,0 +1,3 @@
+Test case comparator_noise
+.include ../cells/sablo_comparator.spice
+.end

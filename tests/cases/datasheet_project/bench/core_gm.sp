@@ -1,0 +1,3 @@
+Test case core_gm
+.include ../cells/sablo_core.spice
+.end

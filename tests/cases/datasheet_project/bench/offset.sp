@@ -1,0 +1,3 @@
+Test case offset
+.include ../cells/sablo_comparator.spice
+.end

@@ -1,0 +1,3 @@
+Test case powerup
+.include ../cells/sablo_top.spice
+.end

@@ -1,0 +1,3 @@
+Test case standby
+.include ../cells/sablo_top.spice
+.end

@@ -1,0 +1,3 @@
+Test case startup
+.include ../cells/sablo_top.spice
+.end

@@ -1,0 +1,3 @@
+Test case tank
+.include ../cells/sablo_tank.spice
+.end
