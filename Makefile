@@ -8,6 +8,10 @@ PACKAGE := --at package_nh=1 --at package_ohm=0.5
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 comma := ,
 
+# Let a failing signoff sim fail its target through tee
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 # Write which command, day and commit made a run folder
 define stamp
 	@mkdir -p $(1)
@@ -96,9 +100,10 @@ sweeps: layout
 	done; exit $${failed:-0}
 
 # Flag threshold, comparator noise and power-up for the datasheet
-DATASHEET_DETECTOR = $(SIGNOFF) sim $(STUDIES) detector --corner tt,slow,fast --at vdd=2.7,3.3,4.2,5.25 --at temp=-40,105 --samples 0 -j 2 --out build/studies/datasheet_detector
-DATASHEET_NOISE = $(SIGNOFF) sim $(STUDIES) comparator_noise --corner tt,slow,fast --samples 0 -j 2 --out build/studies/datasheet_noise
-DATASHEET_POWERUP = $(SIGNOFF) sim $(STUDIES) powerup --corner tt,slow,fast --at ramp_us=1,10 --samples 0 -j 2 --out build/studies/datasheet_powerup
+DATASHEET_JOBS ?= 2
+DATASHEET_DETECTOR = $(SIGNOFF) sim $(STUDIES) detector --corner tt,slow,fast --at vdd=2.7,3.3,4.2,5.25 --at temp=-40,105 --samples 0 -j $(DATASHEET_JOBS) --out build/studies/datasheet_detector
+DATASHEET_NOISE = $(SIGNOFF) sim $(STUDIES) comparator_noise --corner tt,slow,fast --samples 0 -j $(DATASHEET_JOBS) --out build/studies/datasheet_noise
+DATASHEET_POWERUP = $(SIGNOFF) sim $(STUDIES) powerup --corner tt,slow,fast --at ramp_us=1,10 --samples 0 -j $(DATASHEET_JOBS) --out build/studies/datasheet_powerup
 
 datasheet-runs: SHELL := /bin/bash
 datasheet-runs: layout

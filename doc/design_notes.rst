@@ -69,3 +69,9 @@ Layout slips caught by LVS and DRC
 
 Flag threshold against the comparator offset
    A carrier of 1.8 V, the smallest that the specification allows, must raise the flag whatever the comparator's offset. With 40 mV sigma on PK, three sigma costs 0.24 V of differential amplitude, so the project's row ``flag_threshold`` holds the smallest amplitude that raises the flag to 1.56 V. The sign-off corners give at most 1.50 V (slow, 5.25 V, 105 C, detector bench). The sf crossing at 5.25 V needs 1.72 V at -40 C and 1.75 V at 105 C (``make crossings``, commit 8e656bf) and misses the row, because VTH is a fixed 0.6 VDD while the tank common mode at the trip point moves with the skew of NMOS against PMOS. The carrier there is above 4.8 V and the keying rows hold, so the flag still follows the data. The case stands open as ``flag_threshold_crossing``.
+
+Flag pulse during power-up
+   While VDD ramps from 0 V with DATA low, OK pulses high once at tt (49 ns at VDD 1.18 V with a 10 us ramp, 103 ns at 1.43 V with a 1 us ramp) and at fast (158 ns at 0.80 V with a 10 us ramp, two pulses of 80 ns in all from 1.11 V with a 1 us ramp), and stays low at slow (``make datasheet-runs``, power-up bench, extracted core, header and tank). The SR latch has no power-up reset, and the comparator clears it only once the clock and supply are large enough to run the StrongARM. After the ramp OK follows DATA. It is not mended, and the datasheet tells you to ignore OK until VDD is within its range.
+
+Trim range under the capacitor spread
+   Codes 0 to 3 span 13.2 MHz (4.4% at tt) at every corner, while code 2 lies at 285.7 MHz at slow (cap high) and 316.6 MHz at fast (cap low), so no code brings the slow or fast corner to 300 MHz (``make sweeps``, extracted core, header and tank). The specification bounds no frequency, so the range is recorded and was not changed.

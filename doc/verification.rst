@@ -1,7 +1,7 @@
 Verification beyond sign-off
 ============================
 
-The sign-off run holds every row at the tt, slow and fast corners. The runs below go further: the crossings that the specification's ranges allow, the supply through a package, and longer mismatch runs. They are make targets of their own, run through ``signoff sim`` on the configuration ``signoff/studies/sablo_studies.toml``, which CI does not run. Every figure names its source. The schematic runs were made on 2026-12-25 at commit 6b8d92d (header with the slow pull-up, before the layout), and the extracted runs on the same day at commit 8e656bf on the drawn core, header and tank.
+The sign-off run holds every row at the tt, slow and fast corners. The runs below go further: the crossings that the specification's ranges allow, the supply through a package, longer mismatch runs, and the recorded sweeps of supply, temperature and trim code. They are make targets of their own, run through ``signoff sim`` on the configurations ``signoff/studies/sablo_studies.toml`` and ``signoff/studies/sablo_sweeps.toml``, which CI does not run. Every figure names its source. The schematic runs were made on 2026-12-25 at commit 6b8d92d (header with the slow pull-up, before the layout), and the extracted runs on the same day at commit 8e656bf on the drawn core, header and tank.
 
 Crossings of the ranges
 -----------------------
@@ -262,3 +262,359 @@ Mismatch
 The offset has no systematic part. Without mismatch it is under 0.5 mV at every corner, and the 30-sample mean lies within 1.7 standard errors (7 mV) of zero. The -18.6 mV mean of the earlier 10 samples was the draw. The same seeds serve every corner, so the three means are not independent.
 
 The slow keying samples and the ``low_input`` run show a fault of the comparator. With both inputs near VSS, which is where PK and REF sit while the carrier is off at 2.7 V, some mismatch samples decide high. In one failing sample (``low_input``, slow, sample 12) the outputs, equalized at 0.83 V, start each evaluation with out_ref ahead of out_pk although drain_pk is the higher drain, so the mismatch of the minimum-size latch and buffer devices outweighs the input pair's differential current at this common mode. No fix has been tried yet. It stands open in ``signoff/pending`` as ``comparator_low_input``, and the studies rows ``keying_mismatch`` and ``low_input_mismatch`` keep failing until the comparator is mended.
+
+Recorded sweeps
+---------------
+
+``make sweeps`` runs three sweeps on the configuration ``signoff/studies/sablo_sweeps.toml``, which holds the same three corners as sign-off (tt at 3.3 V and 27 C, slow at ss, 2.7 V and -40 C with res and cap high, fast at ff, 5.25 V and 105 C with res and cap low). Each sweep writes its own folder under ``build/studies/`` with its log beside it, and stamps the folder with its command, date and commit in ``run.txt``. ``SWEEP_JOBS`` (4 by default) sets the number of simulations at once. The start-up deck and the model appear a second time as ``startup_trim`` and ``model_trim``, and the start-up deck a third time as ``startup_mismatch``, because ``signoff sim`` runs every row of each bench that it is given. Each sweep therefore runs only its own rows.
+
+Every transistor figure below comes from the extracted core, header and tank (Magic, capacitance only) with the detector and comparator schematics, and ``values.csv`` labels such a mixed run "schematic". The model figures come from the describing-function model (``python3 -m sablo.model``), and their error is taken against the whole circuit that the model simulates in the same run on the same netlists. Rows for the frequency, the currents, the model amplitude and frequency and the frequency error are recorded with no limit, because the specification bounds none of these figures over the sweep.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sweep
+     - Command
+     - Runs
+     - Date
+     - Commit
+   * - Supply and temperature
+     - ``signoff sim signoff/studies/sablo_sweeps.toml startup model --samples 0 -j 4 --out build/studies/sweeps_supply``
+     - 36 start-up, 36 model
+     - 2026-12-25
+     - a8d088f with uncommitted changes
+   * - Trim code
+     - ``signoff sim signoff/studies/sablo_sweeps.toml startup_trim model_trim --samples 0 -j 4 --out build/studies/sweeps_trim``
+     - 12 start-up, 12 model
+     - 2026-12-25
+     - a8d088f with uncommitted changes
+   * - Mismatch
+     - ``signoff sim signoff/studies/sablo_sweeps.toml startup_mismatch --samples 30 -j 4 --out build/studies/sweeps_mismatch``
+     - 60 start-up
+     - 2026-12-25
+     - a885e15
+
+The uncommitted changes under the first two sweeps were committed as a885e15 while the mismatch sweep ran, and the cells, layout, benches, measurement, model and configuration that the three sweeps read are the same at a885e15. ``make sweeps SWEEP_JOBS=4`` took 71 minutes of wall time and exited 0. No run failed, and no point misses a limit.
+
+Supply and temperature
+~~~~~~~~~~~~~~~~~~~~~~
+
+The start-up bench runs at 2.7, 3.3, 4.2 and 5.25 V and at -40, 27 and 105 C, at each corner's process and passives. The amplitude and the current while oscillating are given at each temperature, and the other figures as their range over temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, supply
+     - Amplitude (V), -40, 27, 105 C
+     - Frequency (MHz)
+     - Current oscillating (mA), -40, 27, 105 C
+     - Current, first 20 ns (mA)
+     - Peak current (mA)
+     - t90 (ns)
+   * - tt, 2.7 V
+     - 2.49, 2.41, 2.33
+     - 300.4 to 300.7
+     - 2.88, 2.84, 2.82
+     - 3.4 to 3.9
+     - 6.0 to 7.7
+     - 28.1 to 38.0
+   * - tt, 3.3 V
+     - 3.15, 3.06, 2.95
+     - 299.7 to 300.4
+     - 4.47, 4.33, 4.23
+     - 7.5 to 7.8
+     - 9.5 to 11.9
+     - 23.1 to 31.3
+   * - tt, 4.2 V
+     - 4.08, 3.97, 3.85
+     - 299.3 to 300.3
+     - 7.39, 7.04, 6.76
+     - 14.0 to 14.8
+     - 16.0 to 20.3
+     - 19.8 to 27.8
+   * - tt, 5.25 V
+     - 5.13, 5.01, 4.86
+     - 299.3 to 300.3
+     - 11.49, 10.84, 10.28
+     - 22.4 to 23.8
+     - 25.1 to 32.3
+     - 18.2 to 26.1
+   * - slow, 2.7 V
+     - 2.41, 2.34, 2.25
+     - 285.7 to 285.8
+     - 2.64, 2.60, 2.58
+     - 2.6 to 3.3
+     - 5.8 to 7.3
+     - 36.5 to 47.0
+   * - slow, 3.3 V
+     - 3.07, 2.98, 2.87
+     - 285.0 to 285.5
+     - 4.12, 3.99, 3.91
+     - 6.6 to 7.0
+     - 9.0 to 11.6
+     - 26.1 to 38.1
+   * - slow, 4.2 V
+     - 3.99, 3.89, 3.76
+     - 284.7 to 285.4
+     - 6.84, 6.54, 6.29
+     - 12.7 to 14.5
+     - 15.2 to 19.4
+     - 22.6 to 32.8
+   * - slow, 5.25 V
+     - 5.03, 4.91, 4.75
+     - 284.7 to 285.5
+     - 10.73, 10.15, 9.64
+     - 21.1 to 24.1
+     - 23.9 to 31.0
+     - 22.4 to 29.3
+   * - fast, 2.7 V
+     - 2.56, 2.49, 2.40
+     - 316.6 to 317.2
+     - 3.15, 3.11, 3.08
+     - 4.3 to 4.7
+     - 6.3 to 7.9
+     - 23.5 to 31.3
+   * - fast, 3.3 V
+     - 3.22, 3.14, 3.03
+     - 315.7 to 316.8
+     - 4.87, 4.70, 4.61
+     - 8.5
+     - 10.0 to 12.3
+     - 18.8 to 26.5
+   * - fast, 4.2 V
+     - 4.17, 4.07, 3.94
+     - 315.2 to 316.6
+     - 7.96, 7.61, 7.29
+     - 14.9 to 15.2
+     - 16.9 to 21.3
+     - 17.2 to 23.3
+   * - fast, 5.25 V
+     - 5.24, 5.12, 4.97
+     - 315.2 to 316.6
+     - 12.27, 11.61, 11.01
+     - 22.8 to 23.9
+     - 26.3 to 33.7
+     - 15.7 to 21.7
+
+The smallest amplitude is 2.25 V (slow, 2.7 V, 105 C) against the specification's minimum of 1.8 V, and the longest start-up is 47.0 ns at the same point against its 150 ns. Over supply and temperature the carrier moves by at most 2.0 MHz (0.6%) at any corner. The specification's 10 mA bounds the oscillating current at 3.3 V, 27 C and tt alone, where it is 4.33 mA. At 5.25 V the oscillating current is 9.6 to 12.3 mA, and the enable edge draws up to 24.1 mA over its first 20 ns and 33.7 mA at its peak.
+
+The model at the same points:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, supply
+     - Model amplitude (V), -40, 27, 105 C
+     - Amplitude error, worst (%)
+     - Model frequency (MHz)
+     - Frequency error, worst (%)
+   * - tt, 2.7 V
+     - 2.49, 2.42, 2.33
+     - 0.29
+     - 301.4 to 305.0
+     - 1.46
+   * - tt, 3.3 V
+     - 3.15, 3.06, 2.96
+     - 0.18
+     - 304.9 to 305.6
+     - 1.99
+   * - tt, 4.2 V
+     - 4.08, 3.98, 3.85
+     - 0.11
+     - 298.8 to 305.2
+     - 1.79
+   * - tt, 5.25 V
+     - 5.12, 5.01, 4.86
+     - 0.10
+     - 303.3 to 306.1
+     - 2.26
+   * - slow, 2.7 V
+     - 2.42, 2.35, 2.26
+     - 0.34
+     - 287.9 to 289.5
+     - 1.34
+   * - slow, 3.3 V
+     - 3.07, 2.98, 2.88
+     - 0.23
+     - 284.9 to 289.8
+     - 1.66
+   * - slow, 4.2 V
+     - 3.99, 3.89, 3.76
+     - 0.15
+     - 288.3 to 290.1
+     - 1.89
+   * - slow, 5.25 V
+     - 5.02, 4.91, 4.76
+     - 0.10
+     - 287.9 to 290.3
+     - 1.94
+   * - fast, 2.7 V
+     - 2.57, 2.49, 2.41
+     - 0.23
+     - 320.5 to 322.6
+     - 1.91
+   * - fast, 3.3 V
+     - 3.22, 3.14, 3.04
+     - 0.14
+     - 315.8 to 322.8
+     - 2.06
+   * - fast, 4.2 V
+     - 4.11, 4.07, 3.94
+     - 1.45
+     - 317.2 to 320.7
+     - 1.72
+   * - fast, 5.25 V
+     - 5.12, 5.11, 4.98
+     - 2.19
+     - 322.7 to 323.6
+     - 2.68
+
+The worst amplitude error is 2.19% (fast, 5.25 V, -40 C) against the specification's 10%. There the model clips at the cycle's VCORE (5.12 V) while the transistors reach 5.24 V. The error is 1.45% at fast, 4.2 V and -40 C, and under 0.35% at every other point. The model frequency lies above the transistors by up to 2.68% (fast, 5.25 V, -40 C) at 34 of the 36 points, and by at most 0.23% below at the other two.
+
+Trim code
+~~~~~~~~~
+
+The start-up bench and the model run at codes 0 to 3, each corner at its own supply and temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - Amplitude (V)
+     - Frequency (MHz)
+     - Model amplitude (V)
+     - Amplitude error (%)
+     - Model frequency (MHz)
+     - Frequency error (%)
+   * - tt, code 0
+     - 3.06
+     - 309.1
+     - 3.07
+     - 0.05
+     - 314.9
+     - 1.89
+   * - tt, code 1
+     - 3.06
+     - 304.5
+     - 3.06
+     - 0.08
+     - 309.9
+     - 1.79
+   * - tt, code 2
+     - 3.06
+     - 300.1
+     - 3.06
+     - 0.11
+     - 304.9
+     - 1.59
+   * - tt, code 3
+     - 3.05
+     - 295.9
+     - 3.06
+     - 0.14
+     - 301.0
+     - 1.71
+   * - slow, code 0
+     - 2.42
+     - 294.7
+     - 2.42
+     - 0.14
+     - 298.3
+     - 1.23
+   * - slow, code 1
+     - 2.42
+     - 290.1
+     - 2.42
+     - 0.18
+     - 289.6
+     - 0.16
+   * - slow, code 2
+     - 2.41
+     - 285.7
+     - 2.42
+     - 0.22
+     - 289.5
+     - 1.34
+   * - slow, code 3
+     - 2.41
+     - 281.5
+     - 2.42
+     - 0.26
+     - 285.1
+     - 1.26
+   * - fast, code 0
+     - 4.98
+     - 325.7
+     - 4.98
+     - 0.01
+     - 325.4
+     - 0.08
+   * - fast, code 1
+     - 4.98
+     - 321.1
+     - 4.98
+     - 0.02
+     - 325.7
+     - 1.43
+   * - fast, code 2
+     - 4.97
+     - 316.6
+     - 4.98
+     - 0.03
+     - 322.7
+     - 1.92
+   * - fast, code 3
+     - 4.97
+     - 312.5
+     - 4.97
+     - 0.04
+     - 315.8
+     - 1.07
+
+Each code step lowers the carrier by 4.1 to 4.6 MHz, and codes 0 to 3 span 13.2 MHz at every corner (4.4% at tt). That is less than the 30.9 MHz between the slow and fast corners at code 2, so no code brings the slow or the fast corner to 300 MHz. The amplitude moves by under 0.5% with the code. The model's amplitude error is at most 0.26% (slow, code 3) and its frequency error at most 1.92% (fast, code 2). The model frequency does not step evenly with the code (from +0.3 to -8.7 MHz a step), although the tank alone steps by 4.6 to 5.3 MHz a code in the same model runs, so the unevenness comes from the AC run with the biased core.
+
+Start-up over mismatch
+~~~~~~~~~~~~~~~~~~~~~~
+
+The start-up bench runs 30 fixed-seed mismatch samples at slow and at fast, each at the corner's own supply and temperature. These are the process extremes of amplitude and start-up time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Figure
+     - Mean
+     - Sigma
+     - Worst
+   * - slow, 30 samples
+     - Amplitude (V)
+     - 2.415
+     - 0.0021
+     - 2.410 (sample 7)
+   * - slow, 30 samples
+     - t90 (ns)
+     - 31.8
+     - 2.30
+     - 36.3 (sample 16)
+   * - slow, 30 samples
+     - Frequency (MHz)
+     - 285.68
+     - 0.010
+     - 285.65 to 285.69
+   * - fast, 30 samples
+     - Amplitude (V)
+     - 4.975
+     - 0.0040
+     - 4.967 (sample 7)
+   * - fast, 30 samples
+     - t90 (ns)
+     - 20.5
+     - 1.28
+     - 23.0 (sample 17)
+   * - fast, 30 samples
+     - Frequency (MHz)
+     - 316.64
+     - 0.019
+     - 316.59 to 316.67
+
+Every sample meets the amplitude and start-up limits. Over the samples the amplitude spreads by under 0.4% and the frequency by under 0.03%. On average the samples start sooner than the same corner without mismatch, with a mean t90 of 31.8 ns against 36.5 ns at slow and 20.5 ns against 21.7 ns at fast. The pair's mismatch adds an imbalance of its own to the 30 uV seed, which probably explains it, but this was not checked further.

@@ -1181,7 +1181,7 @@ def section_area(inputs):
             "bounding boxes of their top cells in the GDS that ``make layout`` writes into "
             "``build/gds/``, read with gdstk.")
     if plain:
-        text += (f" The {join_words(short(cell) for cell in plain)} are not drawn yet, so the "
+        text += (f" The {join_words(short(cell) for cell in plain)} have no layout, so the "
                  "IP's total counts the drawn cells only.")
     lines += paragraph(text)
     lines += list_table(["Cell", "Width (um)", "Height (um)", "Area (um2)"], rows)
