@@ -939,6 +939,7 @@ class Inputs:
     signoff_summaries: list
     drawn_summaries: list
     verdict: str
+    signoff_faults: list
     drawn_checks: dict
     drawn_figures: dict
     areas: list
@@ -988,9 +989,13 @@ def gather(root):
     signoff_summaries = summarize(root, signoff, signoff_run, values, statuses, SIGNOFF_RUN,
                                   pending, "test")
     try:
-        verdict = json.loads((root / SIGNOFF_RUN / "report.json").read_text())["verdict"]
-    except (OSError, ValueError, KeyError):
-        raise missing(f"{SIGNOFF_RUN}/report.json", "test") from None
+        report = json.loads((root / SIGNOFF_RUN / "report.json").read_text())
+        verdict = report["verdict"]
+        signoff_faults = report["checks"]["faults"]["items"]
+    except (OSError, ValueError, KeyError, TypeError):
+        raise missing(f"{SIGNOFF_RUN}/report.json with its faults check", "test") from None
+    if not signoff_faults:
+        raise DatasheetError(f"{SIGNOFF_RUN}/report.json lists no planted fault")
 
     # Drawn cells
     drawn_run = read_run(root, DRAWN_RUN, "test")
@@ -1051,7 +1056,8 @@ def gather(root):
     return Inputs(
         root=root, signoff=signoff, drawn=drawn, studies=studies, sweeps_config=sweeps_config,
         signoff_run=signoff_run, drawn_run=drawn_run, signoff_summaries=signoff_summaries,
-        drawn_summaries=drawn_summaries, verdict=verdict, drawn_checks=drawn_checks,
+        drawn_summaries=drawn_summaries, verdict=verdict, signoff_faults=signoff_faults,
+        drawn_checks=drawn_checks,
         drawn_figures=drawn_figures, areas=areas, sweeps=sweeps, sweep_runs=sweep_runs,
         detector=detector, detector_run=read_run(root, DETECTOR_RUN, "datasheet-runs"),
         noise=noise, noise_run=read_run(root, NOISE_RUN, "datasheet-runs"),
@@ -1162,6 +1168,7 @@ def section_specification(inputs):
     lines += paragraph(LATENCY_NOTE)
     lines += paragraph("The project holds itself to the rows below as well, in the same run.")
     lines += specification_table(own_rows, inputs.signoff)
+    lines += paragraph(faults_sentence(inputs))
     lines += paragraph(
         f"The drawn cells have block rows of their own, judged on the extracted netlist of each "
         f"cell alone, in {inputs.drawn_run.ref()}."
@@ -1586,6 +1593,7 @@ def readme_block(inputs):
     else:
         text += f" Every row is met, and the run ends SIGNOFF {inputs.verdict}."
     lines += [f"{text} {LATENCY_NOTE}", ""]
+    lines += [faults_sentence(inputs, rst=False), ""]
 
     # Describe the drawn-cell run
     lines += [drawn_sentence(inputs), ""]
@@ -1640,6 +1648,24 @@ def drawn_figure(summary):
     worst = summary.worst()[0]
     text = f"{with_unit(worst.value, unit)} ({place_text(worst.point, summary.varied())})"
     return text if summary.met else text + ", **not met**"
+
+
+def faults_sentence(inputs, rst=True):
+    """Say which planted circuit faults the sign-off run caught, and with what figure."""
+    code = "``" if rst else "`"
+    words = []
+    for fault in inputs.signoff_faults:
+        name, text = fault.get("name", "unnamed"), fault.get("text", "")
+        if fault.get("status") == "pass" and text.startswith("caught by "):
+            check, _, figure = text.removeprefix("caught by ").partition(": ")
+            row = check.removeprefix("spec:")
+            words.append(f"{code}{name}{code} makes {code}{row}{code} fail ({figure.split(';')[0]})")
+        else:
+            words.append(f"{code}{name}{code} is **not caught** ({text or 'no result'})")
+    caught = all(fault.get("status") == "pass" for fault in inputs.signoff_faults)
+    return (f"The same run plants {number_word(len(words))} circuit faults from "
+            f"{code}tests/faults/{code} in a copy of the project"
+            f"{' and catches each' if caught else ''}: " + join_words(words) + ".")
 
 
 def drawn_sentence(inputs):

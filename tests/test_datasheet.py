@@ -72,7 +72,11 @@ def signoff_run(root):
         ("describing-function amplitude against the transistors", "met on the schematic"),
         ("largest gate-oxide voltage of a comparator device at 5.25 V", "missed on the schematic"),
     ]))
-    write(folder / "report.json", json.dumps({"verdict": "OPEN"}))
+    write(folder / "report.json", json.dumps({"verdict": "OPEN", "checks": {"faults": {"items": [
+        {"name": "ballast_length_decimal", "status": "pass",
+         "text": "caught by spec:amplitude_typical: 1.76 V (at least 2.7) at tt"},
+        {"name": "replica_at_diode_width", "status": "fail", "text": "not caught"},
+    ]}}}))
 
     # Records for the pictures
     step = 20e-12
@@ -246,6 +250,9 @@ def test_datasheet_is_written_from_the_runs(project):
     assert "model against extracted core, header and tank; detector and comparator" in text
     assert "met (stretch)" in text
     assert "comes from run *sign-off*" in text
+    assert ("``ballast_length_decimal`` makes ``amplitude_typical`` fail (1.76 V (at least 2.7) "
+            "at tt) and ``replica_at_diode_width`` is **not caught** (not caught).") in text
+    assert "in a copy of the project and catches each" not in text
     assert ("   * - *sign-off*\n     - ``make test``\n"
             "     - ``signoff run signoff/sablo.toml``\n") in text
 
@@ -280,6 +287,14 @@ def test_readme_block_is_rewritten_and_nothing_else(project):
     assert "5.14 pF (fast) to 6.46 pF (slow), 5.78 pF at tt" in after
     assert "9.66 mS (slow, 105 C)" in after
     assert "caught by LVS" in after
+    assert "`ballast_length_decimal` makes `amplitude_typical` fail" in after
+
+
+def test_report_without_faults_fails(project):
+    report = project / "build/signoff/sablo/report.json"
+    report.write_text(json.dumps({"verdict": "OPEN", "checks": {}}))
+    with pytest.raises(datasheet.DatasheetError, match="faults check"):
+        datasheet.build(project)
 
 
 def test_readme_without_markers_fails(project):
