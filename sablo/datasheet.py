@@ -1522,6 +1522,14 @@ def section_runs(inputs):
     rows = [[f"*{run.name}*", f"``make {run.target}``", f"``{run.command}``", run.date, run.commit]
             for run in runs]
     lines += list_table(["Run", "Target", "Command", "Date", "Commit"], rows, [12, 12, 50, 10, 16])
+    dirty = [f"*{run.name}*" for run in runs if "uncommitted" in run.commit]
+    if dirty:
+        lines += paragraph(
+            f"The {'run' if len(dirty) == 1 else 'runs'} {join_words(dirty)} "
+            f"{'was' if len(dirty) == 1 else 'were'} made on a working tree with changes that "
+            f"{'its' if len(dirty) == 1 else 'their'} commit did not hold yet. *Verification beyond sign-off* says what differed, in the "
+            "section of each run."
+        )
     return lines
 
 
@@ -1650,6 +1658,18 @@ def drawn_figure(summary):
     return text if summary.met else text + ", **not met**"
 
 
+def caught_figure(text):
+    """'1.76 V (at least 2.7) at tt' as '1.76 V against at least 2.7 V at tt'."""
+    found = re.fullmatch(r"(\S+) (\S*) ?\((at (?:least|most)) (\S+)\) at (.+)", text.strip())
+    if not found:
+        return text.strip()
+    value, unit, bound, limit, place = found.groups()
+    place = ", ".join(re.sub(r"^vdd=(\S+)$", r"\1 V", re.sub(r"^temp=(\S+)$", r"\1 C", word))
+                      for word in place.split())
+    unit_text = f" {unit}" if unit else ""
+    return f"{number(float(value))}{unit_text} against {bound} {limit}{unit_text} at {place}"
+
+
 def faults_sentence(inputs, rst=True):
     """Say which planted circuit faults the sign-off run caught, and with what figure."""
     code = "``" if rst else "`"
@@ -1659,7 +1679,8 @@ def faults_sentence(inputs, rst=True):
         if fault.get("status") == "pass" and text.startswith("caught by "):
             check, _, figure = text.removeprefix("caught by ").partition(": ")
             row = check.removeprefix("spec:")
-            words.append(f"{code}{name}{code} makes {code}{row}{code} fail ({figure.split(';')[0]})")
+            words.append(f"{code}{name}{code} makes {code}{row}{code} fail with "
+                         f"{caught_figure(figure.split(';')[0])}")
         else:
             words.append(f"{code}{name}{code} is **not caught** ({text or 'no result'})")
     caught = all(fault.get("status") == "pass" for fault in inputs.signoff_faults)

@@ -250,8 +250,8 @@ def test_datasheet_is_written_from_the_runs(project):
     assert "model against extracted core, header and tank; detector and comparator" in text
     assert "met (stretch)" in text
     assert "comes from run *sign-off*" in text
-    assert ("``ballast_length_decimal`` makes ``amplitude_typical`` fail (1.76 V (at least 2.7) "
-            "at tt) and ``replica_at_diode_width`` is **not caught** (not caught).") in text
+    assert ("``ballast_length_decimal`` makes ``amplitude_typical`` fail with 1.76 V against at "
+            "least 2.7 V at tt and ``replica_at_diode_width`` is **not caught** (not caught).") in text
     assert "in a copy of the project and catches each" not in text
     assert ("   * - *sign-off*\n     - ``make test``\n"
             "     - ``signoff run signoff/sablo.toml``\n") in text
@@ -288,6 +288,12 @@ def test_readme_block_is_rewritten_and_nothing_else(project):
     assert "9.66 mS (slow, 105 C)" in after
     assert "caught by LVS" in after
     assert "`ballast_length_decimal` makes `amplitude_typical` fail" in after
+
+
+def test_caught_figure_is_reworded():
+    assert (datasheet.caught_figure("1.786052 V (at most 1.56) at slow temp=105 vdd=5.25")
+            == "1.79 V against at most 1.56 V at slow, 105 C, 5.25 V")
+    assert datasheet.caught_figure("garbled") == "garbled"
 
 
 def test_report_without_faults_fails(project):
