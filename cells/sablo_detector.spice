@@ -8,9 +8,19 @@ xmdn OUTN OUTN PK VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.
 xrpk PK VSS VSS sky130_fd_pr__res_high_po w=0.35 l=200.04 $ 200 kohm, loads the tank by under 0.3 % of its loss
 xcpk PK VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, 80 ns droop with xrpk, top plate on PK
 
-* build the reference
-xmr VTH VTH REF VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ 1/8 of one tank diode at 1/8 of its half of the PK droop current, so the same density
-xrref REF VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3215.3 $ 3.2 Mohm, 16 times xrpk, keeps VTH current at 0.73 uA at 5.25 V at the fast corner, res low
+* build the NMOS half of the reference
+* Half of REF comes from a PMOS drop, so that REF falls with the trip point
+* when the NMOS is fast against the PMOS.
+xmr VTH VTH REPN VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ 1/16 of one tank diode at 1/16 of its half of the PK droop current, so the same density
+xrn1 REPN TAPN VSS sky130_fd_pr__res_high_po w=0.35 l=643 $ 0.64 Mohm, a tenth of the branch, lowers REF by 10 % to offset the PMOS half at 5.25 V
+xrn2 TAPN VSS VSS sky130_fd_pr__res_high_po w=0.35 l=5787 $ 6.4 Mohm in all, 32 times xrpk
+xmrp REPP REPP VTH VTH sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ wide, so its drop sits near the NMOS drop less its body effect
+xrp1 REPP TAPP VSS sky130_fd_pr__res_high_po w=0.35 l=643 $ as xrn1
+xrp2 TAPP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=5787 $ as xrn2, both branches draw 0.82 uA at most from VTH
+
+* average the two halves
+xrava TAPN REF VSS sky130_fd_pr__res_high_po w=0.35 l=2010 $ 2 Mohm, three times the tap resistance, so it hardly loads either branch
+xravb REF TAPP VSS sky130_fd_pr__res_high_po w=0.35 l=2010 $ as xrava, equal weights
 xcref REF VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, absorbs comparator kickback only
 
 * add estimated wiring
