@@ -141,15 +141,15 @@ let n_ok = v(OK)
 foreach node clkb limit tail drain_pk drain_ref out_pk out_ref set_mid set_n reset_mid reset_n ok_hold ok_n
   let n_{$node} = v(xcomparator.$node)
 end
-set devices = ( clk_n clk_p limit tail in_pk in_ref up_pk up_ref down_pk down_ref equal set_up set_pre set_down reset_up reset_pre reset_down latch_set latch_reset hold_p hold_n keep_p keep_n ok_n ok_p )
-set gates = ( clk clk vss clkb pk ref out_ref out_pk out_ref out_pk clkb out_ref clk out_ref out_pk clk out_pk set_n reset_n ok_hold ok_hold ok_n ok_n ok_n ok_n )
-set drains = ( clkb clkb limit tail drain_pk drain_ref out_pk out_ref out_pk out_ref out_pk set_mid set_n set_n reset_mid reset_n reset_n ok_hold ok_n ok_n ok_n ok_hold ok_hold ok ok )
-set sources = ( vss vdd vdd limit tail tail drain_pk drain_ref vss vss out_ref vdd set_mid out_pk vdd reset_mid out_ref vdd vdd vdd vss vdd vss vss vdd )
-set bodies = ( vss vdd vdd vdd vdd vdd vdd vdd vss vss vss vdd vdd vss vdd vdd vss vdd vdd vdd vss vdd vss vss vdd )
+set devices = ( clk_n clk_p limit tail in_pk in_ref up_pk up_ref down_pk down_ref clear_pk clear_ref set_up set_pre set_down reset_up reset_pre reset_down latch_set latch_reset hold_p hold_n keep_p keep_n ok_n ok_p )
+set gates = ( clk clk vss clkb pk ref out_ref out_pk out_ref out_pk clkb clkb out_ref clk out_ref out_pk clk out_pk set_n reset_n ok_hold ok_hold ok_n ok_n ok_n ok_n )
+set drains = ( clkb clkb limit tail drain_pk drain_ref out_pk out_ref out_pk out_ref out_pk out_ref set_mid set_n set_n reset_mid reset_n reset_n ok_hold ok_n ok_n ok_n ok_hold ok_hold ok ok )
+set sources = ( vss vdd vdd limit tail tail drain_pk drain_ref vss vss vss vss vdd set_mid out_pk vdd reset_mid out_ref vdd vdd vdd vss vdd vss vss vdd )
+set bodies = ( vss vdd vdd vdd vdd vdd vdd vdd vss vss vss vss vdd vdd vss vdd vdd vss vdd vdd vdd vss vdd vss vss vdd )
 let gate_stress_v = 0
 set worst_device = none
 let index = 1
-while index <= 25
+while index <= 26
   set gate = $gates[$&index]
   set drain = $drains[$&index]
   set source = $sources[$&index]

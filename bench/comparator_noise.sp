@@ -100,13 +100,13 @@ let failed = $failed
 * Check the thermal share of every device. The kit gives a fully on
 * nfet_g5v0d10v5 negative thermal noise, which makes .noise read low. At the
 * balance point the NMOS of the signal path (xdown_pk, xdown_ref) are in
-* saturation and xequal is off. The fully on ones (xclk_n, and xok_n or a
-* device of the SR latch) drive only clkb, the latch and OK, so their shares
-* are a few 1e-18 V2. A negative share is left out of the sum, and one over
-* 1% of the total voids the figure.
+* saturation and the output clears are off. The fully on ones (xclk_n, and
+* xok_n or a device of the SR latch) drive only clkb, the latch and OK, so
+* their shares are a few 1e-18 V2. A negative share is left out of the sum,
+* and one over 1% of the total voids the figure.
 let negative_noise_devices = 0
 let negative_power = 0
-foreach device xclk_n xequal xdown_pk xdown_ref xset_down xreset_down xhold_n xkeep_n xok_n
+foreach device xclk_n xclear_pk xclear_ref xdown_pk xdown_ref xset_down xreset_down xhold_n xkeep_n xok_n
   let share = inoise_total.m.xcomparator.{$device}.msky130_fd_pr__nfet_g5v0d10v5.id
   if share < 0
     echo "negative thermal noise power on $device: $&share V2"

@@ -19,11 +19,11 @@ xup_ref out_ref out_pk drain_ref VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 a
 xdown_pk out_pk out_ref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xdown_ref out_ref out_pk VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
-* Equalize the outputs during reset instead of grounding each one. The
-* winner drops to mid-rail as the loser rises, so each set buffer loses
-* its pull-down drive as its precharge opens, and the clock drives one
-* gate less.
-xequal out_pk clkb out_ref VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, resets within a few ns
+* Clear both outputs to VSS during reset. Outputs left near the NMOS
+* threshold let the xup pair, itself at threshold, decide on its own
+* mismatch before the input pair has built a drain differential.
+xclear_pk out_pk clkb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, clears within a few ns
+xclear_ref out_ref clkb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xclear_pk
 
 * Buffer each output into a node that is precharged every cycle, so the
 * core sees the same load whatever the latch holds. Each pull-down returns
