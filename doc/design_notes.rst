@@ -31,13 +31,27 @@ Comparator output load that depended on the latch state
    An NMOS pull-down latch on the StrongARM outputs loaded them differently in each state, which gave 3 mV of hysteresis at tt and decisions that toggled every cycle at ff, 5.25 V. Each output now drives a buffer node that is precharged every cycle, so the core sees the same load whatever the latch holds.
 
 Crowbar and half-level latch in the comparator buffers
-   Static inverter buffers drew 5.6 to 12.7 fF a cycle of crowbar current. A dynamic buffer with its pull-down to VSS was discharged by the losing output's overshoot (about 1.1 V at ff, 105 C) and left the latch at a mid level, at up to 200 fF a cycle. Each buffer pull-down now returns to the other output, an equalizing switch joins the outputs during reset, and the clocked precharge device sits next to the buffer node.
+   Static inverter buffers drew 5.6 to 12.7 fF a cycle of crowbar current. A dynamic buffer with its pull-down to VSS was discharged by the losing output's overshoot (about 1.1 V at ff, 105 C) and left the latch at a mid level, at up to 200 fF a cycle. Each buffer pull-down now returns to the other output, an equalizing switch joins the outputs during reset, and the clocked precharge device sits next to the buffer node. The equalizing switch has since given way to clears to VSS, which the entry on decisions with both inputs low explains.
 
 Comparator input offset
-   The minimum-size input pair (0.5/0.5 um) has 38 to 40 mV sigma of offset over 30 fixed-seed mismatch samples with the detector's loads (``offset`` bench, schematic, tt, slow and fast). Without mismatch the offset is under 0.5 mV, so it has no systematic part, and the -12 mV mean of the 30 samples lies within 1.7 standard errors of zero. It was kept because the idle detector margin is at least 0.19 V at 2.7 V and the flag threshold sits well under the smallest allowed amplitude. About 12 times the gate area would be needed for 10 mV sigma, at a cost in kickback and switched charge.
+   The minimum-size input pair (0.5/0.5 um) has 38 to 40 mV sigma of offset over 30 fixed-seed mismatch samples with the detector's loads (``offset`` bench, schematic, tt, slow and fast). Without mismatch the offset is under 0.5 mV, so it has no systematic part, and the -12 mV mean of the 30 samples lies within 1.7 standard errors of zero. With the outputs cleared to VSS the sigma is 36.9 to 38.4 mV and the mean -11.4 to -11.9 mV (``offset`` bench, commit 7357401). It was kept because the idle detector margin is at least 0.19 V at 2.7 V and the flag threshold sits well under the smallest allowed amplitude. About 12 times the gate area would be needed for 10 mV sigma, at a cost in kickback and switched charge.
 
 Comparator decisions with both inputs low
-   At 2.7 V, slow, -40 C, REF sits at 0.62 V and PK at 0 V while the carrier is off. In 3 of 30 keying mismatch samples the comparator then raised OK, and with REF at 0.6 V and PK swept up from 0 V, 12 of 30 comparator-only samples decided high at least once (``low_input`` bench). In a failing sample the outputs, equalized at 0.83 V, start each evaluation with out_ref ahead although drain_pk is the higher drain, so the mismatch of the minimum-size latch and buffer devices outweighs the input pair. Wider input devices (2/1 um) made it worse (14 of 30) and a shorter tail limit (L 0.5 um) only eased it (8 of 30), in runs of the same bench on modified copies of the comparator that were not kept. It is open.
+   At 2.7 V, slow, -40 C, REF sits at 0.62 V and PK at 0 V while the carrier is off. With the outputs equalized during reset, 3 of 30 keying mismatch samples raised OK in that state, and 12 of 30 comparator-only samples decided high at least once with REF at 0.6 V and PK swept up from 0 V (``low_input`` bench). The equalized outputs settled at 0.83 V, near the NMOS threshold, and the inner drains, which are not reset, discharged through the xup pair until it reached its own threshold. Each evaluation therefore began with both cross pairs at threshold, and they regenerated on the mismatch of the xup pair before the input pair had built a drain differential. Both outputs are now cleared to VSS during reset by two minimum NMOS switches on clkb. The NMOS pair then starts off, and the xup pair turns on as the drains rise above the held outputs, so the input pair's current sets the output differential while the common mode climbs to the NMOS threshold. No low-input sample decides wrongly now (``signoff sim signoff/studies/sablo_studies.toml low_input --corner slow --samples 30``, schematic, commit 7357401). Keying at slow with mismatch makes no error in samples 1 to 6 nor in samples 12, 24 and 29, which failed before, and the other slow samples and the fast ones have not been run on this comparator. The attempts:
+
+   1. Input devices of 2/1 um made it worse (14 of 30).
+   2. A tail limit of L 0.5 um eased it (8 of 30).
+   3. The 12 failing samples were run again with the mismatch of one device group set to zero and every other draw unchanged. None failed without the mismatch of the xup pair, while removing it from the NMOS pair (11 still failing), the input pair (10), the buffers (12) or the equalizer (12) changed little. This rejected the first reading, in which the NMOS pair alone started the wrong decision.
+   4. Clearing both outputs to VSS gave 0 of 30 and was kept. It costs switched charge, as the entry on the output clears records.
+   5. The equalizer kept beside the clears also gave 0 of 30, but switched 18.36 fF a cycle at the fast corner against 17.04 fF without it.
+
+   Attempts 1, 2 and 5 ran on copies of the comparator that were not kept.
+
+Comparator charge of the output clears
+   Clearing the outputs to VSS raised the steady switched charge at the fast corner from 15.55 to 17.04 fF a cycle (comparator bench, schematic, commit 7357401). With the clear gates driven from an ideal copy of clkb the same circuit switched 15.24 fF, so the second gate on clkb accounts for the whole rise, since two clears replace one equalizer. The keyed-off current at the fast corner rose from 4.47 to 4.93 uA, against the stretch limit of 5 uA (standby bench, commit 7357401). The row ``comparator_charge`` keeps the case, and it is open. The attempts, on copies that were not kept:
+
+   1. A tail limit of L 8 um brought the charge to 16.33 fF and L 12 um to 15.51 fF, because the tail nodes no longer reach VDD before reset. Both still decided every low-input sample right. At 2.7 V, slow, -40 C, OK then switched 10.6 and 12.1 ns after the clock edge, against 8.3 ns with L 4 um and 6.3 ns with the equalizer, so the latch was still switching as the clock fell. At fast, -40 C, L 12 um switched 15.87 fF.
+   2. Clock inverters of L 1.5, 3 and 4 um switched 17.16, 17.47 and 17.99 fF, and an inverter PMOS of L 0.5 or 1 um with its NMOS at 2 um gave 18.21 and 17.21 fF.
 
 Comparator nodes beyond the rails
    At 5.25 V the precharged comparator nodes overshoot VDD and the StrongARM outputs undershoot VSS on the clock edges, because the 1 ns clock edge couples through the gate overlap of the clocked devices into nodes that nothing holds at that moment. The row ``comparator_gate_stress`` keeps the case, and it is open. The attempts so far:
@@ -45,6 +59,7 @@ Comparator nodes beyond the rails
    1. Moving the clocked precharge device next to its node brought set_n from 5.67 to 5.66 V (before the comparator had estimated wiring).
    2. Adding the estimated wiring (0.5 fF on each inner node, 1 fF on OK) damped every node, and the worst excursion fell from 5.69 to 5.65 V (slow, 105 C). It raised the steady switched charge at the fast corner from 13.3 to 15.6 fF a cycle and the keyed-off current from 3.84 to 4.47 uA.
    3. A clock inverter of L 0.5 um in place of 2 um held clkb at the rail, but the worst node moved to out_pk and set_n at 5.61 V and the crowbar raised the steady charge to 18 to 22 fF a cycle. It was taken back.
+   4. Clearing the outputs to VSS, which mended the low-input decisions, brought the worst figure from 5.75 to 5.61 V (slow, 105 C). The worst devices are now xlatch_set, xlatch_reset and xclear_pk (``signoff sim signoff/sablo.toml comparator --corner tt,slow,fast``, commit 7357401).
 
 Measurement of a differential voltage inside ``.meas``
    ngspice does not accept ``v(outp,outn)`` as a ``.meas`` vector in a control block, and every measure on it failed. The benches form ``vdiff`` with ``let`` and measure that.
