@@ -9,19 +9,19 @@ vclock clock_source 0 pulse(0 {vdd} 9.5n 1n 1n 9n 20n)
 rclock clock_source CLK 1k
 
 * Step PK from 10 mV above REF to 10 mV below and back. PK and REF are
-* loaded as the detector loads them (hold capacitors with wiring, droop
-* resistors), and each source is raised by its divider so that the level
-* is right. Each step comes 2 ns after a rising edge, so PK has settled to
+* loaded as the detector loads them. PK has its hold capacitor, wiring and
+* droop resistor, and its source is raised by the divider so that the level
+* is right. REF has its capacitor and the 2.7 Mohm source resistance of
+* the detector's reference (tt, 3.3 V). Each step comes 2 ns after a rising edge, so PK has settled to
 * within 0.1 mV of its new level (10 kohm into 0.41 pF) by the next edge.
-.param peak_divider={1 + 10k/200k} replica_divider={1 + 10k/3.2meg}
+.param peak_divider={1 + 10k/200k}
 vpeak peak_source 0 pwl(0 {(vref+0.01)*peak_divider} 172n {(vref+0.01)*peak_divider} 173n {(vref-0.01)*peak_divider} 292n {(vref-0.01)*peak_divider} 293n {(vref+0.01)*peak_divider})
 rpeak peak_source PK 10k
 cpeak PK 0 0.41p
 rdroop PK 0 200k
-vreplica replica_source 0 {vref*replica_divider}
-rreplica replica_source REF 10k
-creplica REF 0 0.21p
-rreplica_droop REF 0 3.2meg
+vreplica replica_source 0 {vref}
+rreplica replica_source REF 2.72meg
+creplica REF 0 0.205p
 
 * place the comparator and load OK with the next stage
 xcomparator PK REF CLK OK VDD 0 sablo_comparator

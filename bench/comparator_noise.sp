@@ -14,15 +14,14 @@ vclock clock_source 0 pulse({vdd} 0 9.5n 1n 1n 9n 20n)
 rclock clock_source CLK 1k
 
 * hold PK and REF at the REF level with the detector's loads
-.param peak_divider={1 + 10k/200k} replica_divider={1 + 10k/3.2meg}
+.param peak_divider={1 + 10k/200k}
 vpeak peak_source 0 {vref*peak_divider}
 rpeak peak_source PK 10k
 cpeak PK 0 0.41p
 rdroop PK 0 200k
-vreplica replica_source 0 {vref*replica_divider}
-rreplica replica_source REF 10k
-creplica REF 0 0.21p
-rreplica_droop REF 0 3.2meg
+vreplica replica_source 0 {vref}
+rreplica replica_source REF 2.72meg
+creplica REF 0 0.205p
 
 * Put the input source in series with the PK pin, so that the noise is
 * referred to the comparator's own input and the loads stay on PK. It adds

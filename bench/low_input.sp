@@ -11,16 +11,16 @@ rclock clock_source CLK 1k
 * Hold REF at 0.6 V, its level at 2.7 V, slow, -40 C, and ramp PK from 0 V,
 * where it sits while the carrier is off, to 150 mV below REF. Every
 * decision of the run must be low. PK and REF are loaded as the detector
-* loads them, and each source is raised by its divider.
-.param peak_divider={1 + 10k/200k} replica_divider={1 + 10k/3.2meg}
+* loads them, PK with its droop resistor behind a raised source and REF
+* through the reference's 2.7 Mohm source resistance.
+.param peak_divider={1 + 10k/200k}
 vpeak peak_source 0 pwl(0 0 100n 0 1.6u {(vref-span)*peak_divider})
 rpeak peak_source PK 10k
 cpeak PK 0 0.41p
 rdroop PK 0 200k
-vreplica replica_source 0 {vref*replica_divider}
-rreplica replica_source REF 10k
-creplica REF 0 0.21p
-rreplica_droop REF 0 3.2meg
+vreplica replica_source 0 {vref}
+rreplica replica_source REF 2.72meg
+creplica REF 0 0.205p
 
 * place the comparator and load OK with the next stage
 xcomparator PK REF CLK OK VDD 0 sablo_comparator

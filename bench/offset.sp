@@ -9,16 +9,16 @@ vclock clock_source 0 pulse(0 {vdd} 9.5n 1n 1n 9n 20n)
 rclock clock_source CLK 1k
 
 * Ramp PK through REF and back, 2 mV a clock period. PK and REF are loaded
-* as the detector loads them, and each source is raised by its divider.
-.param peak_divider={1 + 10k/200k} replica_divider={1 + 10k/3.2meg}
+* as the detector loads them, PK with its droop resistor behind a raised
+* source and REF through the reference's 2.7 Mohm source resistance.
+.param peak_divider={1 + 10k/200k}
 vpeak peak_source 0 pwl(0 {(vref-span)*peak_divider} 100n {(vref-span)*peak_divider} 3.1u {(vref+span)*peak_divider} 6.1u {(vref-span)*peak_divider})
 rpeak peak_source PK 10k
 cpeak PK 0 0.41p
 rdroop PK 0 200k
-vreplica replica_source 0 {vref*replica_divider}
-rreplica replica_source REF 10k
-creplica REF 0 0.21p
-rreplica_droop REF 0 3.2meg
+vreplica replica_source 0 {vref}
+rreplica replica_source REF 2.72meg
+creplica REF 0 0.205p
 
 * place the comparator and load OK with the next stage
 xcomparator PK REF CLK OK VDD 0 sablo_comparator
