@@ -87,7 +87,7 @@ Flag threshold against the comparator offset
 
    A copy of the detector bench with sense sources on the diodes shows the cause at 5.25 V and 105 C (commit 699830a). The core's trip point, on which the carrier is centred, is 2.41 V at sf against 2.53 V at tt, because sf pairs a fast NMOS with a slow PMOS. The replica and the tank diodes are all NMOS and lose the same 0.10 V of drop at sf, so an idle PK stays at 1.57 V (1.59 V at tt) while REF rises from 2.11 to 2.21 V. VTH stays at 3.15 V, so the node peak must climb 0.74 V above the trip point at sf against 0.62 V at tt. At the flag the diodes conduct in pulses of 45 uA peak against 5.3 uA on average (40 and 5.1 uA at tt), which adds 0.12 to 0.13 V of drop at both corners. The skew therefore reaches the threshold only through the trip point. A denser replica would trade the flag threshold against the idle margin about one for one, as the note "Idle detector margin of 0.2 V" found.
 
-   REF is now the mean of two replicas fed from VTH, an NMOS diode and a wide PMOS diode, each into 6.4 Mohm tapped at nine tenths. At sf the NMOS drop falls and the PMOS drop rises by about 0.1 V each, so REF falls with the trip point. The PMOS has no body effect, and at tt its drop lies 0.05 to 0.22 V under the NMOS drop at 2.7 V and 0.25 to 0.42 V under it at 5.25 V (operating points of the replica devices alone, -40 to 105 C). The tenth lost at the taps makes up for that at 2.7 V, where the idle margin is tight, and lowers REF at 5.25 V, where the flag threshold is tight. The NMOS replica is 1/16 of a tank diode at the same density, and the two branches draw at most 0.80 uA from VTH (fast, 5.25 V, 105 C). The reference needs 16,900 um of 0.35 um poly against 3,200 um before.
+   REF is now the mean of two replicas fed from VTH, an NMOS diode and a wide PMOS diode, each into 12.5 Mohm of xhigh poly tapped at nine tenths. At sf the NMOS drop falls and the PMOS drop rises by about 0.1 V each, so REF falls with the trip point. The PMOS has no body effect, and at tt its drop lies 0.05 to 0.22 V under the NMOS drop at 2.7 V and 0.25 to 0.42 V under it at 5.25 V (operating points of the replica devices alone, -40 to 105 C). The tenth lost at the taps makes up for that at 2.7 V, where the idle margin is tight, and lowers REF at 5.25 V, where the flag threshold is tight. The NMOS replica is 1/32 of a tank diode at the same density, and the two branches draw at most 0.45 uA from VTH (fast, 5.25 V, 105 C). The reference needs 4,450 um of 0.35 um xhigh poly, where the single replica used 3,200 um of high poly.
 
    The attempts:
 
@@ -95,6 +95,8 @@ Flag threshold against the comparator offset
    2. The mixed reference above was kept. The smallest amplitude that raises the flag is now 0.87 to 1.48 V at the sign-off corners (worst slow, 5.25 V, 105 C), 1.30 and 1.48 V at sf, 5.25 V, and 1.23 and 1.39 V at fs, 5.25 V. An idle PK sits at least 0.27 V below REF at 2.7 V at every corner and crossing, where fs at 105 C gave 0.18 V before (detector bench, schematic detector with extracted core and header, commit adf4251).
 
       In the keying bench no bit is in error at tt, slow and fast at -40 and 105 C, nor in 10 mismatch samples at tt. The flag rises within 68.3 ns (slow, 105 C, against 67.0 ns before) and falls within 123.3 ns (slow, -40 C, against 117.3 ns), and the keyed-off current is 4.54 uA at fast (against 4.47 uA). While the carrier is off at 2.7 V, slow, -40 C, REF now sits at 0.58 V against 0.62 V. With the planted replica fault the flag needs 1.65 V at slow and 1.60 V at tt, both at 5.25 V and 105 C, so ``flag_threshold`` still catches it (keying and standby benches at commit adf4251, the fault on a patched copy of the commit that records this entry).
+
+   3. The comparator's output clears (entry "Comparator decisions with both inputs low") then raised the keyed-off current to 4.998 uA at fast, against the 5 uA limit. Each reference branch now runs at half its current, with the replicas at half width and the resistors at twice their value on xhigh poly (about 2 kohm a square). Every node keeps its voltage except the narrow NMOS replica, whose drop sits about 20 mV higher, so REF rises by about 13 mV. The flag now needs 0.90 to 1.49 V at the sign-off corners (worst slow, 5.25 V, 105 C), 1.35 and 1.51 V at sf, 5.25 V, and 1.24 and 1.39 V at fs, 5.25 V. An idle PK sits at least 0.28 V below REF at 2.7 V, the branches draw at most 0.45 uA from VTH, and the keyed-off current is 4.64 uA at fast. REF sits at 0.60 V at 2.7 V, slow, -40 C, and its source resistance is 2.7 Mohm at tt. This was kept (detector bench at tt, slow and fast and at sf and fs, 2.7 and 5.25 V, -40 and 105 C, standby bench at fast, schematic detector and comparator with extracted core and header, on the cells of commit 59358c2).
 
 Flag pulse during power-up
    While VDD ramps from 0 V with DATA low, OK pulses high once at tt (49 ns at VDD 1.18 V with a 10 us ramp, 103 ns at 1.43 V with a 1 us ramp) and at fast (158 ns at 0.80 V with a 10 us ramp, two pulses of 80 ns in all from 1.11 V with a 1 us ramp), and stays low at slow (``make datasheet-runs``, power-up bench, extracted core, header and tank). The SR latch has no power-up reset, and the comparator clears it only once the clock and supply are large enough to run the StrongARM. After the ramp OK follows DATA. It is not mended, and the datasheet tells you to ignore OK until VDD is within its range.

@@ -1280,7 +1280,8 @@ def section_flag(inputs):
     temps = sorted({point.get("temp") for point in inputs.detector} - {None})
     lines += paragraph(
         "OK rises when PK, which follows the larger tank-node peak less one diode drop, passes "
-        "REF, which is VTH less the drop of a matched diode. The table gives the smallest "
+        "REF, the mean of VTH less an NMOS diode drop and VTH less a PMOS diode drop, each "
+        "tapped at nine tenths. The table gives the smallest "
         "differential amplitude that raises the flag, with the carrier centred on the core's trip "
         f"point, over {temperatures(temps)} at each corner. It comes from the detector bench in "
         f"{inputs.detector_run.ref()}, which simulates "
