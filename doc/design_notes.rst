@@ -34,7 +34,7 @@ Crowbar and half-level latch in the comparator buffers
    Static inverter buffers drew 5.6 to 12.7 fF a cycle of crowbar current. A dynamic buffer with its pull-down to VSS was discharged by the losing output's overshoot (about 1.1 V at ff, 105 C) and left the latch at a mid level, at up to 200 fF a cycle. Each buffer pull-down now returns to the other output, an equalizing switch joins the outputs during reset, and the clocked precharge device sits next to the buffer node. The equalizing switch has since given way to clears to VSS, which the entry on decisions with both inputs low explains.
 
 Comparator input offset
-   The minimum-size input pair (0.5/0.5 um) has 38 to 40 mV sigma of offset over 30 fixed-seed mismatch samples with the detector's loads (``offset`` bench, schematic, tt, slow and fast). Without mismatch the offset is under 0.5 mV, so it has no systematic part, and the -12 mV mean of the 30 samples lies within 1.7 standard errors of zero. With the outputs cleared to VSS the sigma is 36.9 to 38.4 mV and the mean -11.4 to -11.9 mV (``offset`` bench, commit 7357401). It was kept because the idle detector margin is at least 0.19 V at 2.7 V and the flag threshold sits well under the smallest allowed amplitude. About 12 times the gate area would be needed for 10 mV sigma, at a cost in kickback and switched charge.
+   The minimum-size input pair (0.5/0.5 um) has 38 to 40 mV sigma of offset over 30 fixed-seed mismatch samples with the detector's loads (``offset`` bench, schematic, tt, slow and fast). Without mismatch the offset is under 0.5 mV, so it has no systematic part, and the -12 mV mean of the 30 samples lies within 1.7 standard errors of zero. With the outputs cleared to VSS the sigma is 36.9 to 38.4 mV and the mean -11.4 to -11.9 mV (``offset`` bench, commit 7357401). It was kept because the idle detector margin is at least 0.28 V at 2.7 V and the flag threshold sits well under the smallest allowed amplitude. About 12 times the gate area would be needed for 10 mV sigma, at a cost in kickback and switched charge.
 
 Comparator decisions with both inputs low
    At 2.7 V, slow, -40 C, REF sits at 0.62 V and PK at 0 V while the carrier is off. With the outputs equalized during reset, 3 of 30 keying mismatch samples raised OK in that state, and 12 of 30 comparator-only samples decided high at least once with REF at 0.6 V and PK swept up from 0 V (``low_input`` bench). The equalized outputs settled at 0.83 V, near the NMOS threshold, and the inner drains, which are not reset, discharged through the xup pair until it reached its own threshold. Each evaluation therefore began with both cross pairs at threshold, and they regenerated on the mismatch of the xup pair before the input pair had built a drain differential. Both outputs are now cleared to VSS during reset by two minimum NMOS switches on clkb. The NMOS pair then starts off, and the xup pair turns on as the drains rise above the held outputs, so the input pair's current sets the output differential while the common mode climbs to the NMOS threshold. No low-input sample decides wrongly now (``signoff sim signoff/studies/sablo_studies.toml low_input --corner slow --samples 30``, schematic, commit 7357401). Keying at slow with mismatch makes no error in samples 1 to 6 nor in samples 12, 24 and 29, which failed before, and the other slow samples and the fast ones have not been run on this comparator. The attempts:
@@ -48,10 +48,11 @@ Comparator decisions with both inputs low
    Attempts 1, 2 and 5 ran on copies of the comparator that were not kept.
 
 Comparator charge of the output clears
-   Clearing the outputs to VSS raised the steady switched charge at the fast corner from 15.55 to 17.04 fF a cycle (comparator bench, schematic, commit 7357401). With the clear gates driven from an ideal copy of clkb the same circuit switched 15.24 fF, so the second gate on clkb accounts for the whole rise, since two clears replace one equalizer. The keyed-off current at the fast corner rose from 4.47 to 4.93 uA, against the stretch limit of 5 uA (standby bench, commit 7357401). The row ``comparator_charge`` keeps the case, and it is open. The attempts, on copies that were not kept:
+   Clearing the outputs to VSS raised the steady switched charge at the fast corner from 15.55 to 17.04 fF a cycle (comparator bench, schematic, commit 7357401). With the clear gates driven from an ideal copy of clkb the same circuit switched 15.24 fF, so the second gate on clkb accounts for the whole rise, since two clears replace one equalizer. The keyed-off current at the fast corner rose from 4.47 to 4.93 uA, against the stretch limit of 5 uA (standby bench, commit 7357401), and the detector's reference now runs at half its current to keep a margin (entry on the flag threshold). With the comparator benches' REF source raised to the reference's 2.7 Mohm, the charge is 15.66 to 17.05 fF a cycle at 5.25 V over every corner and temperature (comparator bench, commit 59358c2). The row ``comparator_charge`` keeps the case, and it is open. The attempts, on copies that were not kept:
 
    1. A tail limit of L 8 um brought the charge to 16.33 fF and L 12 um to 15.51 fF, because the tail nodes no longer reach VDD before reset. Both still decided every low-input sample right. At 2.7 V, slow, -40 C, OK then switched 10.6 and 12.1 ns after the clock edge, against 8.3 ns with L 4 um and 6.3 ns with the equalizer, so the latch was still switching as the clock fell. At fast, -40 C, L 12 um switched 15.87 fF.
    2. Clock inverters of L 1.5, 3 and 4 um switched 17.16, 17.47 and 17.99 fF, and an inverter PMOS of L 0.5 or 1 um with its NMOS at 2 um gave 18.21 and 17.21 fF.
+   3. Keeping the equalizer beside the clears switched 18.36 fF (attempt 5 of the entry above).
 
 Comparator nodes beyond the rails
    At 5.25 V the precharged comparator nodes overshoot VDD and the StrongARM outputs undershoot VSS on the clock edges, because the 1 ns clock edge couples through the gate overlap of the clocked devices into nodes that nothing holds at that moment. The row ``comparator_gate_stress`` keeps the case, and it is open. The attempts so far:
@@ -59,7 +60,7 @@ Comparator nodes beyond the rails
    1. Moving the clocked precharge device next to its node brought set_n from 5.67 to 5.66 V (before the comparator had estimated wiring).
    2. Adding the estimated wiring (0.5 fF on each inner node, 1 fF on OK) damped every node, and the worst excursion fell from 5.69 to 5.65 V (slow, 105 C). It raised the steady switched charge at the fast corner from 13.3 to 15.6 fF a cycle and the keyed-off current from 3.84 to 4.47 uA.
    3. A clock inverter of L 0.5 um in place of 2 um held clkb at the rail, but the worst node moved to out_pk and set_n at 5.61 V and the crowbar raised the steady charge to 18 to 22 fF a cycle. It was taken back.
-   4. Clearing the outputs to VSS, which mended the low-input decisions, brought the worst figure from 5.75 to 5.61 V (slow, 105 C). The worst devices are now xlatch_set, xlatch_reset and xclear_pk (``signoff sim signoff/sablo.toml comparator --corner tt,slow,fast``, commit 7357401).
+   4. Clearing the outputs to VSS, which mended the low-input decisions, brought the worst figure from 5.75 to 5.61 V (slow, 105 C). The worst devices are now xlatch_set, xlatch_reset and xclear_pk (``signoff sim signoff/sablo.toml comparator --corner tt,slow,fast``, commit 7357401, and again at commit 59358c2 with REF through 2.7 Mohm, 5.56 to 5.61 V).
 
 Measurement of a differential voltage inside ``.meas``
    ngspice does not accept ``v(outp,outn)`` as a ``.meas`` vector in a control block, and every measure on it failed. The benches form ``vdiff`` with ``let`` and measure that.
@@ -99,7 +100,7 @@ Flag threshold against the comparator offset
    3. The comparator's output clears (entry "Comparator decisions with both inputs low") then raised the keyed-off current to 4.998 uA at fast, against the 5 uA limit. Each reference branch now runs at half its current, with the replicas at half width and the resistors at twice their value on xhigh poly (about 2 kohm a square). Every node keeps its voltage except the narrow NMOS replica, whose drop sits about 20 mV higher, so REF rises by about 13 mV. The flag now needs 0.90 to 1.49 V at the sign-off corners (worst slow, 5.25 V, 105 C), 1.35 and 1.51 V at sf, 5.25 V, and 1.24 and 1.39 V at fs, 5.25 V. An idle PK sits at least 0.28 V below REF at 2.7 V, the branches draw at most 0.45 uA from VTH, and the keyed-off current is 4.64 uA at fast. REF sits at 0.60 V at 2.7 V, slow, -40 C, and its source resistance is 2.7 Mohm at tt. This was kept (detector bench at tt, slow and fast and at sf and fs, 2.7 and 5.25 V, -40 and 105 C, standby bench at fast, schematic detector and comparator with extracted core and header, on the cells of commit 59358c2).
 
 Flag pulse during power-up
-   While VDD ramps from 0 V with DATA low, OK pulses high once at tt (49 ns at VDD 1.18 V with a 10 us ramp, 103 ns at 1.43 V with a 1 us ramp) and at fast (158 ns at 0.80 V with a 10 us ramp, two pulses of 80 ns in all from 1.11 V with a 1 us ramp), and stays low at slow (``make datasheet-runs``, power-up bench, extracted core, header and tank). The SR latch has no power-up reset, and the comparator clears it only once the clock and supply are large enough to run the StrongARM. After the ramp OK follows DATA. It is not mended, and the datasheet tells you to ignore OK until VDD is within its range.
+   While VDD ramps from 0 V with DATA low, OK pulses high once at tt (18 ns at VDD 1.17 V with a 10 us ramp, 84 ns at 1.43 V with a 1 us ramp) and at fast (159 ns at 0.80 V with a 10 us ramp, 86 ns at 1.11 V with a 1 us ramp), and stays low at slow (``make datasheet-runs``, power-up bench, extracted core, header and tank, commit b098c97 with the output clears and the two-replica reference). Before those changes the pulses were 49 and 103 ns at tt and 158 ns and two of 80 ns in all at fast (commit d2ea0ad). The SR latch has no power-up reset, and the comparator clears it only once the clock and supply are large enough to run the StrongARM. After the ramp OK follows DATA. It is not mended, and the datasheet tells you to ignore OK until VDD is within its range.
 
 Trim range under the capacitor spread
    Codes 0 to 3 span 13.2 MHz (4.4% at tt) at every corner, while code 2 lies at 285.7 MHz at slow (cap high) and 316.6 MHz at fast (cap low), so no code brings the slow or fast corner to 300 MHz (``make sweeps``, extracted core, header and tank). The specification bounds no frequency, so the range is recorded and was not changed.

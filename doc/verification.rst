@@ -1,7 +1,7 @@
 Verification beyond sign-off
 ============================
 
-The sign-off run holds every row at the tt, slow and fast corners. The runs below go further: the crossings that the specification's ranges allow, the supply through a package, longer mismatch runs, and the recorded sweeps of supply, temperature and trim code. They are make targets of their own, run through ``signoff sim`` on the configurations ``signoff/studies/sablo_studies.toml`` and ``signoff/studies/sablo_sweeps.toml``, which CI does not run. Every figure names its source. The schematic runs were made on 2026-12-25 at commit 6b8d92d (header with the slow pull-up, before the layout), and the extracted runs on the same day at commit 8e656bf on the drawn core, header and tank.
+The sign-off run holds every row at the tt, slow and fast corners. The runs below go further: the crossings that the specification's ranges allow, the supply through a package, longer mismatch runs, and the recorded sweeps of supply, temperature and trim code. They are make targets of their own, run through ``signoff sim`` on the configurations ``signoff/studies/sablo_studies.toml`` and ``signoff/studies/sablo_sweeps.toml``, which CI does not run. Every figure names its source. The schematic runs were made on 2026-12-25 at commit 6b8d92d (header with the slow pull-up, before the layout), and the extracted runs on the same day at commit 8e656bf on the drawn core, header and tank. The comparator and the detector changed after those runs, and the section *Comparator and detector changes* repeats the runs that the changes affect.
 
 Crossings of the ranges
 -----------------------
@@ -241,7 +241,7 @@ Every row holds with the package, so the IP contains no decoupling and needs non
 Mismatch
 --------
 
-``make mismatch`` runs 30 fixed-seed mismatch samples of the keying bench at slow and at fast, 30 of the comparator offset at tt, slow and fast, and 30 of the comparator with both inputs low at slow. The keying and offset runs are schematic runs at commit 6b8d92d.
+``make mismatch`` runs 30 fixed-seed mismatch samples of the keying bench at slow and at fast, 30 of the comparator offset at tt, slow and fast, and 30 of the comparator with both inputs low at slow. The table gives the runs before the comparator's output clears, schematic runs at commit 6b8d92d.
 
 .. list-table::
    :header-rows: 1
@@ -261,7 +261,7 @@ Mismatch
 
 The offset has no systematic part. Without mismatch it is under 0.5 mV at every corner, and the 30-sample mean lies within 1.7 standard errors (7 mV) of zero. The -18.6 mV mean of the earlier 10 samples was the draw. The same seeds serve every corner, so the three means are not independent.
 
-The slow keying samples and the ``low_input`` run show a fault of the comparator. With both inputs near VSS, which is where PK and REF sit while the carrier is off at 2.7 V, some mismatch samples decide high. In one failing sample (``low_input``, slow, sample 12) the outputs, equalized at 0.83 V, start each evaluation with out_ref ahead of out_pk although drain_pk is the higher drain, so the mismatch of the minimum-size latch and buffer devices outweighs the input pair's differential current at this common mode. No fix has been tried yet. It stands open in ``signoff/pending`` as ``comparator_low_input``, and the studies rows ``keying_mismatch`` and ``low_input_mismatch`` keep failing until the comparator is mended.
+The slow keying samples and the ``low_input`` run show a fault of the comparator. With both inputs near VSS, which is where PK and REF sit while the carrier is off at 2.7 V, some mismatch samples decide high. In one failing sample (``low_input``, slow, sample 12) the outputs, equalized at 0.83 V, start each evaluation with out_ref ahead of out_pk although drain_pk is the higher drain. Rerunning the 12 failing ``low_input`` samples with the mismatch of one device group removed at a time traced the wrong decisions to the mismatch of the xup pair, which starts each evaluation at its threshold (design notes, *Comparator decisions with both inputs low*). The comparator's outputs are now cleared to VSS during reset, and the section *Comparator and detector changes* gives the same runs on the mended comparator.
 
 Recorded sweeps
 ---------------
@@ -618,3 +618,70 @@ The start-up bench runs 30 fixed-seed mismatch samples at slow and at fast, each
      - 316.59 to 316.67
 
 Every sample meets the amplitude and start-up limits. Over the samples the amplitude spreads by under 0.4% and the frequency by under 0.03%. On average the samples start sooner than the same corner without mismatch, with a mean t90 of 31.8 ns against 36.5 ns at slow and 20.5 ns against 21.7 ns at fast. The pair's mismatch adds an imbalance of its own to the 30 uV seed, which probably explains it, but this was not checked further.
+
+Comparator and detector changes
+-------------------------------
+
+Two changes came after the runs above. The comparator's outputs are now cleared to VSS during reset in place of being equalized, which mends its wrong decisions with both inputs low, and REF is now the mean of an NMOS and a PMOS replica at half the earlier current, which keeps the flag threshold under its limit at the sf crossing (design notes, *Comparator decisions with both inputs low* and *Flag threshold against the comparator offset*). The comparator block benches now drive REF through the reference's 2.7 Mohm source resistance in place of 10 kohm. The runs below were made on 2026-12-25 on the cells of commit 59358c2, with the detector and comparator schematics and, where the bench has them, the extracted core, header and tank.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command
+     - Result
+   * - ``low_input``, slow, 30 samples
+     - ``signoff sim signoff/studies/sablo_studies.toml low_input --corner slow --samples 30``
+     - No sample decides high, against 12 of 30 with the equalized outputs.
+   * - ``offset``, 30 samples each
+     - ``signoff sim signoff/studies/sablo_studies.toml offset --corner tt,slow,fast --samples 30``
+     - Mean -12.5 mV (tt), -12.2 mV (slow) and -13.0 mV (fast), sigma 37.1, 37.0 and 38.5 mV, extremes -94.5 and +45.0 mV.
+   * - ``keying``, slow and fast, 30 samples each
+     - ``signoff sim signoff/studies/sablo_studies.toml keying --corner slow --samples 30`` and the same at fast with ``--samples 10``
+     - Not complete. With eight simulations at once every keying run needs about 10 minutes, and all but one of them met the bench's 10-minute time-out. Sample 7 at slow finished without error. Before that, the comparator's own runs kept no error in slow samples 1 to 6 and in samples 12, 24 and 29, which failed with the equalized outputs (commit 7357401, REF through 10 kohm). The study stays open in ``signoff/pending`` as ``comparator_low_input``.
+   * - ``comparator``, every corner at 5.25 V, -40, 27 and 105 C
+     - ``signoff sim signoff/sablo.toml comparator --corner tt,slow,fast``
+     - Every decision is right. The steady switched charge is 15.66 to 17.05 fF a cycle (fast, 105 C), over the 15 fF budget, and the clock-to-flag delay 2.3 to 4.3 ns. The oxide stress is 5.56 to 5.61 V (slow, 105 C).
+   * - ``standby``, fast
+     - ``signoff sim signoff/sablo.toml standby --corner fast``
+     - 4.64 uA keyed off, against 4.998 uA with the reference at its earlier current.
+
+The detector bench at the sign-off corners and at the sf and fs crossings, each at 2.7 and 5.25 V, -40 and 105 C (``signoff sim signoff/sablo.toml detector --corner tt,slow,fast`` and ``signoff sim signoff/studies/sablo_studies.toml detector --corner sf,fs --at vdd=2.7,5.25 --at temp=-40,105 --samples 0``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Flag threshold, 2.7 V (V)
+     - Flag threshold, 5.25 V (V)
+     - Idle margin, 2.7 V (V)
+     - Current from VTH, 5.25 V (uA)
+   * - tt
+     - 0.91 to 1.03
+     - 1.29 to 1.45
+     - 0.29 to 0.31
+     - 0.34 to 0.37
+   * - slow
+     - 0.90 to 1.02
+     - 1.34 to 1.49
+     - 0.28 to 0.30
+     - 0.28 to 0.32
+   * - fast
+     - 0.91 to 1.03
+     - 1.23 to 1.40
+     - 0.30 to 0.31
+     - 0.41 to 0.45
+   * - sf
+     - 0.94 to 1.06
+     - 1.35 to 1.51
+     - 0.30 to 0.32
+     - 0.34 to 0.38
+   * - fs
+     - 0.88 to 1.01
+     - 1.24 to 1.39
+     - 0.28 to 0.30
+     - 0.33 to 0.37
+
+Every point holds the project's row ``flag_threshold`` (at most 1.56 V), the closest being sf at 5.25 V and 105 C with 1.51 V, where the single NMOS replica needed 1.75 V. The ``make crossings`` start-up and keying runs above were not repeated on these cells.
+
+The recorded sweeps above were made before both changes. They change only the comparator and the detector, so the core, header and tank figures stand, and the supply currents move by about as much as the keyed-off current, under 0.5 uA.
