@@ -638,7 +638,7 @@ Two changes came after the runs above. The comparator's outputs are now cleared 
      - Mean -12.5 mV (tt), -12.2 mV (slow) and -13.0 mV (fast), sigma 37.1, 37.0 and 38.5 mV, extremes -94.5 and +45.0 mV.
    * - ``keying``, slow and fast, 30 samples each
      - ``signoff sim signoff/studies/sablo_studies.toml keying --corner slow --samples 30`` and the same at fast with ``--samples 10``
-     - Not complete. With eight simulations at once every keying run needs about 10 minutes, and all but one of them met the bench's 10-minute time-out. Sample 7 at slow finished without error. Before that, the comparator's own runs kept no error in slow samples 1 to 6 and in samples 12, 24 and 29, which failed with the equalized outputs (commit 7357401, REF through 10 kohm). The study stays open in ``signoff/pending`` as ``comparator_low_input``.
+     - Not complete. With eight simulations at once a keying run needs about 10 minutes. At slow, sample 7 finished without error, samples 1 to 6 and 8 to 20 met the bench's time-out of 10 minutes (now 20), and the run was stopped during samples 21 to 24. All 10 fast runs met the time-out. Before that, the comparator's own runs kept no error in slow samples 1 to 6 and in samples 12, 24 and 29, which failed with the equalized outputs (commit 7357401, REF through 10 kohm). The study stays open in ``signoff/pending`` as ``comparator_low_input``.
    * - ``comparator``, every corner at 5.25 V, -40, 27 and 105 C
      - ``signoff sim signoff/sablo.toml comparator --corner tt,slow,fast``
      - Every decision is right. The steady switched charge is 15.66 to 17.05 fF a cycle (fast, 105 C), over the 15 fF budget, and the clock-to-flag delay 2.3 to 4.3 ns. The oxide stress is 5.56 to 5.61 V (slow, 105 C).
