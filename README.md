@@ -73,7 +73,7 @@ The block benches of the detector and comparator were run with `signoff sim` on 
 
 The supply current at the enable edge is 24 to 26 mA for the first 20 ns at the fast corner (33 mA peak) against 12 mA while oscillating. Fed through 1 nH and 0.5 ohm with no decoupling capacitor, VDD droops by at most 110 mV and every row still holds (`make supply`, schematic), so the IP needs no decoupling of its own.
 
-`doc/datasheet.rst` is the integrator's summary of every figure, with its curves. `doc/verification.rst` gives the runs at the crossings of the ranges, the supply through a package, the longer mismatch runs and the recorded sweeps of supply, temperature and trim code. The 30-sample keying run at the slow corner shows a comparator fault with both inputs near VSS, which stands open in `signoff/pending` as `comparator_low_input`.
+`doc/datasheet.rst` is the integrator's summary of every figure, with its curves. `doc/verification.rst` gives the runs at the crossings of the ranges, the supply through a package, the longer mismatch runs and the recorded sweeps of supply, temperature and trim code. The 30-sample keying run at the slow corner showed a comparator fault with both inputs near VSS. Clearing the comparator's outputs to VSS during reset mended it on the comparator bench, and the keying study on the mended comparator is not complete, so `comparator_low_input` stays in `signoff/pending`.
 
 ## What sets the design apart
 
