@@ -71,7 +71,7 @@ The block benches of the detector and comparator were run with `signoff sim` on 
 | Smallest differential amplitude that raises the flag, carrier on the trip point | 0.90 to 1.03 V at 2.7 V, 1.23 to 1.49 V at 5.25 V (commit 59358c2) | tt, slow, fast, -40 and 105 C | `make detector` |
 | Comparator supply charge a clock cycle, steady decision | 10.2 fF (slow) to 15.6 fF (fast) before the output clears, 17.05 fF at fast, 105 C after them (commit 59358c2), against a 15 fF budget that the fast corner misses | tt 3.3 V, slow 2.7 V, fast 5.25 V | `make comparator` |
 | Comparator supply charge a clock cycle, decision toggling | 19.2 to 25.1 fF, which includes the 50 fF OK load and both latch flips | tt 3.3 V, slow 2.7 V, fast 5.25 V | `make comparator` |
-| Comparator clock-to-flag delay | 3.2 to 6.3 ns | tt 3.3 V, slow 2.7 V, fast 5.25 V | `make comparator` |
+| Comparator clock-to-flag delay | 3.2 to 6.3 ns before the output clears, 8.3 ns at slow after them (commit 7357401) | tt 3.3 V, slow 2.7 V, fast 5.25 V | `make comparator` |
 
 The supply current at the enable edge is 24 to 26 mA for the first 20 ns at the fast corner (33 mA peak) against 12 mA while oscillating. Fed through 1 nH and 0.5 ohm with no decoupling capacitor, VDD droops by at most 110 mV and every row still holds (`make supply`, schematic), so the IP needs no decoupling of its own.
 
