@@ -13,7 +13,7 @@ xcpk PK VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, 80 ns droop with xrpk
 * core's trip point when the NMOS is fast against the PMOS.
 xmr VTH VTH REPN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.3 as=0.3 pd=2.2 ps=2.2 $ 1/32 of one tank diode at 1/32 of its half of the PK droop current, so the same density
 xrn1 REPN TAPN VSS sky130_fd_pr__res_xhigh_po w=0.35 l=169.6 $ 1.25 Mohm, a tenth of the branch, so REF falls by 10 %, most at 5.25 V
-xrn2 TAPN VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1524.5 $ 12.5 Mohm in all, so the keyed-off current keeps 0.4 uA of margin
+xrn2 TAPN VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1524.5 $ 12.5 Mohm in all, so the keyed-off current keeps 0.36 uA of margin at the fast corner
 
 * build the PMOS half of the reference
 xmrp REPP REPP VTH VTH sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ wide, so its low drop makes up for the 10 % tap at 2.7 V
@@ -23,7 +23,7 @@ xrp2 TAPP VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1524.5 $ as xrn2
 * average the two halves
 xrava TAPN REF VSS sky130_fd_pr__res_xhigh_po w=0.35 l=529.7 $ 3.9 Mohm against 1.2 Mohm at each tap, so REF sits at the mean of the taps
 xravb REF TAPP VSS sky130_fd_pr__res_xhigh_po w=0.35 l=529.7 $ as xrava, equal weights
-xcref REF VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, absorbs comparator kickback only
+xcref REF VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, absorbs comparator kickback and filters REF behind its 2.7 Mohm source
 
 * add estimated wiring
 cwire_pk PK VSS 5f $ estimated wiring
