@@ -34,7 +34,8 @@ vseed seed outn pwl(0 30u 500n 30u 501n 0 1500n 0 1501n 30u 2000n 30u 2001n 0 25
 
 .control
 save v(data) v(outp) v(outn) i(vseed) v(xdut.pk) v(xdut.ref) v(clk) v(ok) v(vdd) v(vdd_board)
-tran 25p 3u
+* 50 ps is the coarsest step that sablo.measure takes for the 300 MHz carrier
+tran 50p 3u
 
 * Lowest tank node and supply droop over every edge
 meas tran low_p min v(outp)

@@ -27,7 +27,8 @@ vseed seed outn pwl(0 30u 1n 0 500n 0 501n 30u 1000n 30u 1001n 0)
 
 .control
 save v(outp) v(outn)
-tran 20p 1500n
+* 50 ps, as in the start-up bench
+tran 50p 1500n
 let vdiff = v(outp) - v(outn)
 
 * Frequency at each supply

@@ -34,7 +34,8 @@ vseed seed outn pwl(0 30u 1n 0 500n 0 501n 30u)
 
 .control
 save v(vdd) v(vdd_board) v(data) v(outp) v(outn) v(xdut.vcore) i(vdd) i(vth) i(vseed) v(trim0) v(trim1) v(xdut.xtank.u1p) v(xdut.xtank.u1n) v(xdut.xtank.u2p) v(xdut.xtank.u2n)
-tran 20p 600n
+* 50 ps is the coarsest step that sablo.measure takes for the 300 MHz carrier
+tran 50p 600n
 let vdiff = v(outp) - v(outn)
 let vdiff_abs = abs(vdiff)
 

@@ -228,8 +228,13 @@ rtrim1 trim1_source trim1 {TRIM_OHM:g}
 vtrim0 trim0_source 0 {vdd * trim0}
 rtrim0 trim0_source trim0 {TRIM_OHM:g}
 xtank outp outn trim0 trim1 vdd 0 sablo_tank
-{core}lcommonp bias outp 100u
-lcommonn bias outn 100u
+{core}* Common-mode feeds; 1 ohm each breaks their DC loop through the primary, whose
+* operating point would be singular (ngspice then falls back to a slow transient
+* operating point that can leave the biased core off balance).
+lcommonp bias commonp 100u
+rcommonp commonp outp 1
+lcommonn bias commonn 100u
+rcommonn commonn outn 1
 vbias bias 0 {vdd / 2}
 iprobe outn outp dc 0 ac 1
 xprimary outp outn seed 0 transformer
@@ -251,7 +256,7 @@ meas ac loss find conductance at=resonance
 
 TRANSISTOR_CONTROL = """.control
 save v(outp) v(outn)
-tran 20p 500n
+tran 50p 500n
 let vdiff = v(outp) - v(outn)
 let vdiff_abs = abs(vdiff)
 meas tran transistor max vdiff_abs from=400n to=500n
