@@ -104,3 +104,6 @@ Flag pulse during power-up
 
 Trim range under the capacitor spread
    Codes 0 to 3 span 13.2 MHz (4.4% at tt) at every corner, while code 2 lies at 285.7 MHz at slow (cap high) and 316.6 MHz at fast (cap low), so no code brings the slow or fast corner to 300 MHz (``make sweeps``, extracted core, header and tank). The specification bounds no frequency, so the range is recorded and was not changed.
+
+Model frequency from a singular operating point
+   The model's AC run of the tank with the biased core fed the common mode through two 100 uH chokes, which with the transformer primary close a loop of inductors at DC. Its operating point was singular, so ngspice fell back to a transient operating point, which took about 4 minutes a run and left the core off its balanced point: at tt, 27 C the model gave 304.85 MHz against 299.92 MHz on the transistors, and the model frequency stepped unevenly with the trim code (from +0.3 to -8.7 MHz a step). Each choke now has 1 ohm in series, which opens the loop at DC and leaves the tank alone with the same resonance and loss. The model now gives 299.52 MHz at tt, 27 C (error 0.13%), with the same amplitude, and a model run takes under a minute (``signoff sim signoff/sablo.toml model --corner tt``, extracted core, header and tank, on the changes committed as bcec441).
