@@ -20,7 +20,7 @@ define stamp
 	  "$$(git diff --quiet HEAD -- . 2>/dev/null || echo ' with uncommitted changes')" > $(1)/run.txt
 endef
 
-.PHONY: all gmid layout plots startup supply tank detector comparator crossings mismatch sweeps datasheet-runs datasheet unit test clean
+.PHONY: all gmid layout plots startup supply tank detector comparator crossings mismatch sweeps sweep-tables datasheet-runs datasheet unit test clean
 
 all: gmid layout
 
@@ -98,6 +98,10 @@ sweeps: layout
 	  status=$$(cat build/studies/sweeps_$$sweep.status 2>/dev/null); \
 	  if [ "$$status" != 0 ]; then echo "sweeps_$$sweep: signoff sim exited $${status:-without a status}, see build/studies/sweeps_$$sweep.log"; failed=1; fi; \
 	done; exit $${failed:-0}
+
+# The recorded sweeps' tables for doc/verification.rst, no simulation
+sweep-tables:
+	$(PYTHON) -m sablo.sweep_tables
 
 # Flag threshold, comparator noise and power-up for the datasheet
 DATASHEET_JOBS ?= 2
