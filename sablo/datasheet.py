@@ -69,7 +69,7 @@ LABELS = {
     "function": "Keying bits in error",
     "function_typical": "Keying bits in error",
     "model_agreement": "Model amplitude against the transistors",
-    "trim_vgs_peak": "Trim device gate peak, code 0",
+    "trim_vgs_peak": "Trim device gate peak",
     "trim_vgs_peak_nominal": "Trim device gate peak, nominal code 2",
     "comparator_gate_stress": "Largest gate-oxide voltage of a comparator device",
     "tank_node_low": "Lowest tank node, on and off edges",
