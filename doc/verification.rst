@@ -282,19 +282,21 @@ Every transistor figure below comes from the extracted core, header and tank (Ma
      - ``signoff sim signoff/studies/sablo_sweeps.toml startup model --samples 0 -j 4 --out build/studies/sweeps_supply``
      - 36 start-up, 36 model
      - 2026-12-25
-     - a8d088f with uncommitted changes
+     - bcec441 with uncommitted changes
    * - Trim code
      - ``signoff sim signoff/studies/sablo_sweeps.toml startup_trim model_trim --samples 0 -j 4 --out build/studies/sweeps_trim``
      - 12 start-up, 12 model
      - 2026-12-25
-     - a8d088f with uncommitted changes
+     - 7e23d5c
    * - Mismatch
      - ``signoff sim signoff/studies/sablo_sweeps.toml startup_mismatch --samples 30 -j 4 --out build/studies/sweeps_mismatch``
      - 60 start-up
      - 2026-12-25
-     - a885e15
+     - a9c936e
 
-The uncommitted changes under the first two sweeps were committed as a885e15 while the mismatch sweep ran, and the cells, layout, benches, measurement, model and configuration that the three sweeps read are the same at a885e15. ``make sweeps SWEEP_JOBS=4`` took 71 minutes of wall time and exited 0. No run failed, and no point misses a limit.
+Each folder is stamped when its sweep ends, with the commit checked out then. The uncommitted changes under the supply sweep were to ``doc/design_notes.rst`` and ``sablo/datasheet.py`` and were committed as 7e23d5c while the trim sweep ran, and a9c936e added ``sablo/sweep_tables.py``, its test and a Makefile target while the mismatch sweep ran. The cells, layout, benches, measurement, model and configuration that the three sweeps read are the same at all three commits. These sweeps postdate the comparator's output clears, the two-replica reference (section *Comparator and detector changes*), the model's mended AC run (design notes, *Model frequency from a singular operating point*), and the 50 ps step and KLU solver of the start-up bench and the model. ``make sweeps SWEEP_JOBS=4`` took 56 minutes of wall time, with the keying mismatch study and later ``make test`` running beside it, and exited 0. No run failed, and no point misses a limit. The tables below were printed by ``make sweep-tables`` from each folder's ``spec/values.csv``.
+
+Against the sweeps recorded before (commits a8d088f and a885e15, 20 ps step, sparse solver, before the comparator and detector changes), the amplitudes are the same to the digits shown, the currents within 0.2 mA, the start-up times within 0.2 ns and the carrier frequencies up to 0.2 MHz lower. Their model frequencies, which came from the singular operating point, lay up to 7.5 MHz away from these.
 
 Supply and temperature
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -313,87 +315,87 @@ The start-up bench runs at 2.7, 3.3, 4.2 and 5.25 V and at -40, 27 and 105 C, at
      - t90 (ns)
    * - tt, 2.7 V
      - 2.49, 2.41, 2.33
-     - 300.4 to 300.7
-     - 2.88, 2.84, 2.82
+     - 300.3 to 300.5
+     - 2.88, 2.83, 2.81
      - 3.4 to 3.9
-     - 6.0 to 7.7
-     - 28.1 to 38.0
+     - 6.0 to 7.6
+     - 28.1 to 38.1
    * - tt, 3.3 V
      - 3.15, 3.06, 2.95
-     - 299.7 to 300.4
+     - 299.5 to 300.2
      - 4.47, 4.33, 4.23
      - 7.5 to 7.8
-     - 9.5 to 11.9
+     - 9.5 to 11.8
      - 23.1 to 31.3
    * - tt, 4.2 V
      - 4.08, 3.97, 3.85
-     - 299.3 to 300.3
-     - 7.39, 7.04, 6.76
+     - 299.1 to 300.1
+     - 7.39, 7.03, 6.77
      - 14.0 to 14.8
      - 16.0 to 20.3
-     - 19.8 to 27.8
+     - 19.8 to 27.9
    * - tt, 5.25 V
      - 5.13, 5.01, 4.86
-     - 299.3 to 300.3
-     - 11.49, 10.84, 10.28
+     - 299.2 to 300.2
+     - 11.51, 10.82, 10.28
      - 22.4 to 23.8
-     - 25.1 to 32.3
+     - 24.9 to 32.2
      - 18.2 to 26.1
    * - slow, 2.7 V
      - 2.41, 2.34, 2.25
-     - 285.7 to 285.8
+     - 285.5 to 285.6
      - 2.64, 2.60, 2.58
      - 2.6 to 3.3
      - 5.8 to 7.3
      - 36.5 to 47.0
    * - slow, 3.3 V
      - 3.07, 2.98, 2.87
-     - 285.0 to 285.5
-     - 4.12, 3.99, 3.91
+     - 284.9 to 285.4
+     - 4.12, 4.00, 3.91
      - 6.6 to 7.0
-     - 9.0 to 11.6
+     - 9.0 to 11.5
      - 26.1 to 38.1
    * - slow, 4.2 V
      - 3.99, 3.89, 3.76
-     - 284.7 to 285.4
-     - 6.84, 6.54, 6.29
+     - 284.6 to 285.3
+     - 6.84, 6.55, 6.29
      - 12.7 to 14.5
-     - 15.2 to 19.4
+     - 15.1 to 19.3
      - 22.6 to 32.8
    * - slow, 5.25 V
      - 5.03, 4.91, 4.75
-     - 284.7 to 285.5
-     - 10.73, 10.15, 9.64
+     - 284.6 to 285.3
+     - 10.72, 10.15, 9.64
      - 21.1 to 24.1
-     - 23.9 to 31.0
-     - 22.4 to 29.3
+     - 23.9 to 30.9
+     - 22.5 to 29.3
    * - fast, 2.7 V
      - 2.56, 2.49, 2.40
-     - 316.6 to 317.2
-     - 3.15, 3.11, 3.08
-     - 4.3 to 4.7
-     - 6.3 to 7.9
+     - 316.4 to 317.0
+     - 3.15, 3.10, 3.09
+     - 4.4 to 4.7
+     - 6.3 to 8.0
      - 23.5 to 31.3
    * - fast, 3.3 V
      - 3.22, 3.14, 3.03
-     - 315.7 to 316.8
-     - 4.87, 4.70, 4.61
-     - 8.5
+     - 315.5 to 316.6
+     - 4.86, 4.71, 4.59
+     - 8.5 to 8.6
      - 10.0 to 12.3
      - 18.8 to 26.5
    * - fast, 4.2 V
      - 4.17, 4.07, 3.94
-     - 315.2 to 316.6
-     - 7.96, 7.61, 7.29
+     - 315.0 to 316.4
+     - 7.96, 7.61, 7.27
      - 14.9 to 15.2
-     - 16.9 to 21.3
+     - 16.9 to 21.2
      - 17.2 to 23.3
    * - fast, 5.25 V
      - 5.24, 5.12, 4.97
-     - 315.2 to 316.6
-     - 12.27, 11.61, 11.01
+     - 315.0 to 316.4
+     - 12.28, 11.62, 10.96
      - 22.8 to 23.9
-     - 26.3 to 33.7
+     - 26.2 to 33.7
      - 15.7 to 21.7
 
 The smallest amplitude is 2.25 V (slow, 2.7 V, 105 C) against the specification's minimum of 1.8 V, and the longest start-up is 47.0 ns at the same point against its 150 ns. Over supply and temperature the carrier moves by at most 2.0 MHz (0.6%) at any corner. The specification's 10 mA bounds the oscillating current at 3.3 V, 27 C and tt alone, where it is 4.33 mA. At 5.25 V the oscillating current is 9.6 to 12.3 mA, and the enable edge draws up to 24.1 mA over its first 20 ns and 33.7 mA at its peak.
@@ -411,65 +413,65 @@ The model at the same points:
    * - tt, 2.7 V
      - 2.49, 2.42, 2.33
      - 0.29
-     - 301.4 to 305.0
-     - 1.46
+     - 299.8 to 300.3
+     - 0.14
    * - tt, 3.3 V
      - 3.15, 3.06, 2.96
      - 0.18
-     - 304.9 to 305.6
-     - 1.99
+     - 299.0 to 299.9
+     - 0.16
    * - tt, 4.2 V
      - 4.08, 3.98, 3.85
      - 0.11
-     - 298.8 to 305.2
-     - 1.79
+     - 298.6 to 299.7
+     - 0.18
    * - tt, 5.25 V
      - 5.12, 5.01, 4.86
      - 0.10
-     - 303.3 to 306.1
-     - 2.26
+     - 298.5 to 299.5
+     - 0.23
    * - slow, 2.7 V
      - 2.42, 2.35, 2.26
      - 0.34
-     - 287.9 to 289.5
-     - 1.34
+     - 284.9 to 285.2
+     - 0.22
    * - slow, 3.3 V
      - 3.07, 2.98, 2.88
      - 0.23
-     - 284.9 to 289.8
-     - 1.66
+     - 284.0 to 284.8
+     - 0.31
    * - slow, 4.2 V
      - 3.99, 3.89, 3.76
      - 0.15
-     - 288.3 to 290.1
-     - 1.89
+     - 283.6 to 284.5
+     - 0.37
    * - slow, 5.25 V
      - 5.02, 4.91, 4.76
      - 0.10
-     - 287.9 to 290.3
-     - 1.94
+     - 283.4 to 284.4
+     - 0.43
    * - fast, 2.7 V
      - 2.57, 2.49, 2.41
      - 0.23
-     - 320.5 to 322.6
-     - 1.91
+     - 316.5 to 317.2
+     - 0.06
    * - fast, 3.3 V
      - 3.22, 3.14, 3.04
      - 0.14
-     - 315.8 to 322.8
-     - 2.06
+     - 315.8 to 316.8
+     - 0.09
    * - fast, 4.2 V
      - 4.11, 4.07, 3.94
      - 1.45
-     - 317.2 to 320.7
-     - 1.72
+     - 315.4 to 316.5
+     - 0.12
    * - fast, 5.25 V
      - 5.12, 5.11, 4.98
-     - 2.19
-     - 322.7 to 323.6
-     - 2.68
+     - 2.20
+     - 315.2 to 316.4
+     - 0.08
 
-The worst amplitude error is 2.19% (fast, 5.25 V, -40 C) against the specification's 10%. There the model clips at the cycle's VCORE (5.12 V) while the transistors reach 5.24 V. The error is 1.45% at fast, 4.2 V and -40 C, and under 0.35% at every other point. The model frequency lies above the transistors by up to 2.68% (fast, 5.25 V, -40 C) at 34 of the 36 points, and by at most 0.23% below at the other two.
+The worst amplitude error is 2.20% (fast, 5.25 V, -40 C) against the specification's 10%. There the model clips at the cycle's VCORE (5.12 V) while the transistors reach 5.24 V. The error is 1.45% at fast, 4.2 V and -40 C, and under 0.35% at every other point. The model frequency lies below the transistors at 25 of the 36 points, by at most 0.43% (slow, 5.25 V, -40 C), and above them by at most 0.12% at the other eleven. Before its AC run with the biased core had a DC operating point (design notes, *Model frequency from a singular operating point*), the model frequency lay up to 2.68% above the transistors.
 
 Trim code
 ~~~~~~~~~
@@ -488,90 +490,90 @@ The start-up bench and the model run at codes 0 to 3, each corner at its own sup
      - Frequency error (%)
    * - tt, code 0
      - 3.06
-     - 309.1
+     - 308.9
      - 3.07
      - 0.05
-     - 314.9
-     - 1.89
+     - 308.4
+     - 0.15
    * - tt, code 1
      - 3.06
-     - 304.5
+     - 304.3
      - 3.06
      - 0.08
-     - 309.9
-     - 1.79
+     - 303.9
+     - 0.14
    * - tt, code 2
      - 3.06
-     - 300.1
+     - 299.9
      - 3.06
      - 0.11
-     - 304.9
-     - 1.59
+     - 299.5
+     - 0.13
    * - tt, code 3
      - 3.05
-     - 295.9
+     - 295.8
      - 3.06
      - 0.14
-     - 301.0
-     - 1.71
+     - 295.4
+     - 0.13
    * - slow, code 0
      - 2.42
-     - 294.7
+     - 294.5
      - 2.42
      - 0.14
-     - 298.3
-     - 1.23
+     - 293.8
+     - 0.25
    * - slow, code 1
      - 2.42
-     - 290.1
+     - 289.9
      - 2.42
-     - 0.18
-     - 289.6
-     - 0.16
+     - 0.19
+     - 289.2
+     - 0.23
    * - slow, code 2
      - 2.41
-     - 285.7
+     - 285.5
      - 2.42
      - 0.22
-     - 289.5
-     - 1.34
+     - 284.9
+     - 0.22
    * - slow, code 3
      - 2.41
-     - 281.5
+     - 281.4
      - 2.42
      - 0.26
-     - 285.1
-     - 1.26
+     - 280.8
+     - 0.22
    * - fast, code 0
      - 4.98
-     - 325.7
+     - 325.5
      - 4.98
      - 0.01
-     - 325.4
-     - 0.08
+     - 325.3
+     - 0.04
    * - fast, code 1
      - 4.98
-     - 321.1
+     - 320.9
      - 4.98
      - 0.02
-     - 325.7
-     - 1.43
+     - 320.8
+     - 0.03
    * - fast, code 2
      - 4.97
-     - 316.6
+     - 316.4
      - 4.98
      - 0.03
-     - 322.7
-     - 1.92
+     - 316.4
+     - 0.03
    * - fast, code 3
      - 4.97
-     - 312.5
+     - 312.3
      - 4.97
      - 0.04
-     - 315.8
-     - 1.07
+     - 312.2
+     - 0.03
 
-Each code step lowers the carrier by 4.1 to 4.6 MHz, and codes 0 to 3 span 13.2 MHz at every corner (4.4% at tt). That is less than the 30.9 MHz between the slow and fast corners at code 2, so no code brings the slow or the fast corner to 300 MHz. The amplitude moves by under 0.5% with the code. The model's amplitude error is at most 0.26% (slow, code 3) and its frequency error at most 1.92% (fast, code 2). The model frequency does not step evenly with the code (from +0.3 to -8.7 MHz a step), although the tank alone steps by 4.6 to 5.3 MHz a code in the same model runs, so the unevenness comes from the AC run with the biased core.
+Each code step lowers the carrier by 4.1 to 4.6 MHz, and codes 0 to 3 span 13.1 to 13.2 MHz at every corner (4.4% at tt). That is less than the 30.9 MHz between the slow and fast corners at code 2, so no code brings the slow or the fast corner to 300 MHz. The amplitude moves by under 0.4% with the code. The model's amplitude error is at most 0.26% (slow, code 3) and its frequency error at most 0.25% (slow, code 0), and the model frequency now steps with the code as the transistors do (4.1 to 4.6 MHz a step).
 
 Start-up over mismatch
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -593,14 +595,14 @@ The start-up bench runs 30 fixed-seed mismatch samples at slow and at fast, each
      - 2.410 (sample 7)
    * - slow, 30 samples
      - t90 (ns)
-     - 31.8
+     - 31.9
      - 2.30
-     - 36.3 (sample 16)
+     - 36.4 (sample 16)
    * - slow, 30 samples
      - Frequency (MHz)
-     - 285.68
+     - 285.52
      - 0.010
-     - 285.65 to 285.69
+     - 285.49 to 285.54
    * - fast, 30 samples
      - Amplitude (V)
      - 4.975
@@ -613,11 +615,11 @@ The start-up bench runs 30 fixed-seed mismatch samples at slow and at fast, each
      - 23.0 (sample 17)
    * - fast, 30 samples
      - Frequency (MHz)
-     - 316.64
-     - 0.019
-     - 316.59 to 316.67
+     - 316.44
+     - 0.018
+     - 316.39 to 316.47
 
-Every sample meets the amplitude and start-up limits. Over the samples the amplitude spreads by under 0.4% and the frequency by under 0.03%. On average the samples start sooner than the same corner without mismatch, with a mean t90 of 31.8 ns against 36.5 ns at slow and 20.5 ns against 21.7 ns at fast. The pair's mismatch adds an imbalance of its own to the 30 uV seed, which probably explains it, but this was not checked further.
+Every sample meets the amplitude and start-up limits. Over the samples the amplitude spreads by under 0.4% and the frequency by under 0.03%. On average the samples start sooner than the same corner without mismatch, with a mean t90 of 31.9 ns against 36.5 ns at slow and 20.5 ns against 21.7 ns at fast. The pair's mismatch adds an imbalance of its own to the 30 uV seed, which probably explains it, but this was not checked further.
 
 Comparator and detector changes
 -------------------------------
