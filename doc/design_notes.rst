@@ -37,7 +37,7 @@ Comparator input offset
    The minimum-size input pair (0.5/0.5 um) has 38 to 40 mV sigma of offset over 30 fixed-seed mismatch samples with the detector's loads (``offset`` bench, schematic, tt, slow and fast). Without mismatch the offset is under 0.5 mV, so it has no systematic part, and the -12 mV mean of the 30 samples lies within 1.7 standard errors of zero. With the outputs cleared to VSS the sigma is 36.9 to 38.4 mV and the mean -11.4 to -11.9 mV (``offset`` bench, commit 7357401). It was kept because the idle detector margin is at least 0.28 V at 2.7 V and the flag threshold sits well under the smallest allowed amplitude. About 12 times the gate area would be needed for 10 mV sigma, at a cost in kickback and switched charge.
 
 Comparator decisions with both inputs low
-   At 2.7 V, slow, -40 C, REF sat at 0.62 V and PK at 0 V while the carrier was off. With the outputs equalized during reset, 3 of 30 keying mismatch samples raised OK in that state, and 12 of 30 comparator-only samples decided high at least once with REF at 0.6 V and PK swept up from 0 V (``low_input`` bench). The equalized outputs settled at 0.83 V, near the NMOS threshold, and the inner drains, which are not reset, discharged through the xup pair until it reached its own threshold. Each evaluation therefore began with both cross pairs at threshold, and they regenerated on the mismatch of the xup pair before the input pair had built a drain differential. Both outputs are now cleared to VSS during reset by two minimum NMOS switches on clkb. The NMOS pair then starts off, and the xup pair turns on as the drains rise above the held outputs, so the input pair's current sets the output differential while the common mode climbs to the NMOS threshold. No low-input sample decides wrongly now (``signoff sim signoff/studies/sablo_studies.toml low_input --corner slow --samples 30``, schematic, commit 7357401). Keying at slow with mismatch makes no error in samples 1 to 6 nor in samples 12, 24 and 29, which failed before, and the other slow samples and the fast ones have not been run on this comparator. With the detector's two-replica reference, REF sits at 0.60 V there, and the ``low_input`` bench, now with REF behind the reference's 2.7 Mohm, again decides every one of 30 samples right (commit 59358c2). Slow keying sample 7 also ran without error, while the rest of that 30-sample run met the bench's time-out (*Verification beyond sign-off*, section *Comparator and detector changes*). The attempts:
+   At 2.7 V, slow, -40 C, REF sat at 0.62 V and PK at 0 V while the carrier was off. With the outputs equalized during reset, 3 of 30 keying mismatch samples raised OK in that state, and 12 of 30 comparator-only samples decided high at least once with REF at 0.6 V and PK swept up from 0 V (``low_input`` bench). The equalized outputs settled at 0.83 V, near the NMOS threshold, and the inner drains, which are not reset, discharged through the xup pair until it reached its own threshold. Each evaluation therefore began with both cross pairs at threshold, and they regenerated on the mismatch of the xup pair before the input pair had built a drain differential. Both outputs are now cleared to VSS during reset by two minimum NMOS switches on clkb. The NMOS pair then starts off, and the xup pair turns on as the drains rise above the held outputs, so the input pair's current sets the output differential while the common mode climbs to the NMOS threshold. No low-input sample decides wrongly now (``signoff sim signoff/studies/sablo_studies.toml low_input --corner slow --samples 30``, schematic, commit 7357401). With the detector's two-replica reference, REF sits at 0.60 V there, and the ``low_input`` bench, now with REF behind the reference's 2.7 Mohm, again decides every one of 30 samples right (commit 59358c2). The 30-sample keying study at slow and fast then ran to its end on these cells, with no error in any of the 60 samples, including slow samples 12, 24 and 29, which failed before (*Verification beyond sign-off*, section *Comparator and detector changes*). The attempts:
 
    1. Input devices of 2/1 um made it worse (14 of 30).
    2. A tail limit of L 0.5 um eased it (8 of 30).

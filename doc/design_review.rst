@@ -41,7 +41,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - The comparator's switched charge differed by a factor of 120 between the enabled and keyed-off budgets.
      - medium
      - One figure, at most 15 fF x VDD per cycle, in both budgets.
-     - ``comparator`` bench, figures ``charge_steady_ff`` and ``charge_per_cycle_ff`` (``make comparator``). The steady figure is 15.6 fF at the fast corner, over the budget, and stands in ``signoff/pending``.
+     - ``comparator`` bench, figures ``charge_steady_ff`` and ``charge_per_cycle_ff`` (``make comparator``). The steady figure was 15.6 fF at the fast corner and is 17.05 fF since the comparator's output clears (commit 59358c2), over the budget, and stands in ``signoff/pending``.
    * - 7
      - A threshold at 0.65 VDD needs 1.9 V of amplitude at 5.25 V, more than the 1.8 V limit.
      - low
@@ -95,8 +95,8 @@ The first circuit was reviewed after it met every row on the schematic, by readi
    * - C2
      - ``comparator`` at slow, 5.25 V, 105 C. The stress figure took each node against the rails (5.65 V), while gate to drain of ``xreset_down`` and ``xset_down`` reaches 5.75 V at the first decision.
      - medium
-     - The bench lists every comparator device by its gate, drain, source and body, and takes the largest abs(Vgs), abs(Vgd) or abs(Vgb) over the whole run. It reads 5.75 V on ``xreset_down``.
-     - Own row ``comparator_gate_stress``, still open in ``signoff/pending`` with its three recorded attempts.
+     - The bench lists every comparator device by its gate, drain, source and body, and takes the largest abs(Vgs), abs(Vgd) or abs(Vgb) over the whole run. It read 5.75 V on ``xreset_down``, and reads 5.61 V since the output clears (commit 59358c2).
+     - Own row ``comparator_gate_stress``, still open in ``signoff/pending`` with its four recorded attempts.
    * - C3
      - Every off edge at 5.25 V. The header opened in 1 ns, VCORE fell under the ringing tank, and OUTP and OUTN fell to -0.55 V (tt, -40 C), forward-biasing the n+ junctions on the tank nodes.
      - high

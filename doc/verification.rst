@@ -624,7 +624,7 @@ Every sample meets the amplitude and start-up limits. Over the samples the ampli
 Comparator and detector changes
 -------------------------------
 
-Two changes came after the runs above. The comparator's outputs are now cleared to VSS during reset in place of being equalized, which mends its wrong decisions with both inputs low, and REF is now the mean of an NMOS and a PMOS replica at half the earlier current, which keeps the flag threshold under its limit at the sf crossing (design notes, *Comparator decisions with both inputs low* and *Flag threshold against the comparator offset*). The comparator block benches now drive REF through the reference's 2.7 Mohm source resistance in place of 10 kohm. The runs below were made on 2026-12-25 on the cells of commit 59358c2, with the detector and comparator schematics and, where the bench has them, the extracted core, header and tank.
+Two changes came after the runs above. The comparator's outputs are now cleared to VSS during reset in place of being equalized, which mends its wrong decisions with both inputs low, and REF is now the mean of an NMOS and a PMOS replica at half the earlier current, which keeps the flag threshold under its limit at the sf crossing (design notes, *Comparator decisions with both inputs low* and *Flag threshold against the comparator offset*). The comparator block benches now drive REF through the reference's 2.7 Mohm source resistance in place of 10 kohm. The runs below were made on 2026-12-25 on the cells of commit 59358c2 (the keying study on the same cells at a later commit, as its row says), with the detector and comparator schematics and, where the bench has them, the extracted core, header and tank.
 
 .. list-table::
    :header-rows: 1
@@ -639,8 +639,8 @@ Two changes came after the runs above. The comparator's outputs are now cleared 
      - ``signoff sim signoff/studies/sablo_studies.toml offset --corner tt,slow,fast --samples 30``
      - Mean -12.5 mV (tt), -12.2 mV (slow) and -13.0 mV (fast), sigma 37.1, 37.0 and 38.5 mV, extremes -94.5 and +45.0 mV.
    * - ``keying``, slow and fast, 30 samples each
-     - ``signoff sim signoff/studies/sablo_studies.toml keying --corner slow --samples 30`` and the same at fast with ``--samples 10``
-     - Not complete. With eight simulations at once a keying run needs about 10 minutes. At slow, sample 7 finished without error, samples 1 to 6 and 8 to 20 met the bench's time-out of 10 minutes (now 20), and the run was stopped during samples 21 to 24. All 10 fast runs met the time-out. Before that, the comparator's own runs kept no error in slow samples 1 to 6 and in samples 12, 24 and 29, which failed with the equalized outputs (commit 7357401, REF through 10 kohm). The study stays open in ``signoff/pending`` as ``comparator_low_input``.
+     - ``signoff sim signoff/studies/sablo_studies.toml keying --corner slow,fast --samples 30 -j 4 --out build/studies/mismatch_keying``
+     - No error in any of the 60 samples (studies row ``keying_mismatch`` met), including slow samples 12, 24 and 29, which failed with the equalized outputs. At slow the flag rises within 47.2 to 56.6 ns and falls within 119.9 to 129.6 ns, and at fast within 35.3 to 40.6 ns and 98.7 to 100.5 ns (worst clock phase). This run started at commit bcec441 (keying bench at 50 ps on KLU, the same cells) and took 87 minutes (19:52 to 21:19) beside ``make sweeps`` and ``make test``; its folder was stamped when it ended, naming eb14d05, whose cells and benches are the same. An earlier attempt at the 25 ps step met the bench's time-out of 10 minutes with eight runs at once and was stopped.
    * - ``comparator``, every corner at 5.25 V, -40, 27 and 105 C
      - ``signoff sim signoff/sablo.toml comparator --corner tt,slow,fast``
      - Every decision is right. The steady switched charge is 15.66 to 17.05 fF a cycle (fast, 105 C), over the 15 fF budget, and the clock-to-flag delay 2.3 to 4.3 ns. The oxide stress is 5.56 to 5.61 V (slow, 105 C).
@@ -686,4 +686,49 @@ The detector bench at the sign-off corners and at the sf and fs crossings, each 
 
 Every point holds the project's row ``flag_threshold`` (at most 1.56 V), the closest being sf at 5.25 V and 105 C with 1.51 V, where the single NMOS replica needed 1.75 V. The ``make crossings`` start-up and keying runs above were not repeated on these cells.
 
-The recorded sweeps above were made before both changes. They change only the comparator and the detector, so the core, header and tank figures stand, and the supply currents move by about as much as the keyed-off current, under 0.5 uA.
+The recorded sweeps above were rerun after both changes (section *Recorded sweeps*).
+
+Simulation step and solver
+--------------------------
+
+To bring ``signoff run signoff/sablo.toml`` within 30 minutes on eight cores, the start-up, keying and pushing benches and the model's transistor run now step at 50 ps (from 20 or 25 ps), the coarsest step that ``sablo/measure.py`` takes for the 300 MHz carrier, and every configuration asks ngspice for its KLU solver. The nominal-code points of the trim gate row became the row ``trim_vgs_peak_nominal`` on the start-up bench's own code, so they share the runs of ``vgs_peak``, and the model's AC run with the biased core lost its 4-minute transient operating point (design notes, *Model frequency from a singular operating point*). No limit, row, corner or sample changed.
+
+Both benches were run by hand on decks copied from one sign-off run (commit a8709cd), extracted core, header and tank with the detector and comparator schematics, several at once on this machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Step, solver
+     - Run time
+     - Figures
+   * - keying, tt, -40 C, six at once
+     - 25 ps, sparse
+     - 489 s
+     - flag rise 40.42 ns, fall 107.22 ns, amplitude 3.1443 V, lowest tank node -0.0589 V, 0 errors
+   * - same deck
+     - 25 ps, KLU
+     - 437 s
+     - the same, value for value
+   * - same deck
+     - 50 ps, sparse
+     - 293 s
+     - flag rise 40.47 ns, fall 107.34 ns, amplitude 3.1415 V, lowest tank node -0.0587 V, 0 errors
+   * - same deck
+     - 50 ps, KLU
+     - 261 s
+     - the same as 50 ps, sparse
+   * - start-up, fast, 5.25 V, -40 C, four at once
+     - 20 ps, sparse
+     - 126 s
+     - amplitude 5.2397 V, t90 15.66 ns, 315.19 MHz, core abs(Vgs) 5.2597 V, trim gate 5.3223 V, lowest tank node -0.1247 V
+   * - same deck
+     - 20 ps, KLU
+     - 107 s
+     - the same, value for value
+   * - same deck
+     - 50 ps, KLU
+     - 63 s
+     - amplitude 5.2401 V, t90 15.67 ns, 315.00 MHz, core abs(Vgs) 5.2595 V, trim gate 5.3223 V, lowest tank node -0.1249 V
+
+KLU gives the sparse solver's figures to every printed digit. The 50 ps step moves the amplitude by under 0.1%, the flag latencies by under 0.2 ns and the frequency by 0.06%. A 100 ps step was rejected by ``sablo/measure.py`` as too coarse for the carrier and is not used.

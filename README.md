@@ -74,7 +74,7 @@ The block benches of the detector and comparator were run with `signoff sim` on 
 
 The supply current at the enable edge is 24 to 26 mA for the first 20 ns at the fast corner (33 mA peak) against 12 mA while oscillating. Fed through 1 nH and 0.5 ohm with no decoupling capacitor, VDD droops by at most 110 mV and every row still holds (`make supply`, schematic), so the IP needs no decoupling of its own.
 
-`doc/datasheet.rst` is the integrator's summary of every figure, with its curves. `doc/verification.rst` gives the runs at the crossings of the ranges, the supply through a package, the longer mismatch runs and the recorded sweeps of supply, temperature and trim code. The 30-sample keying run at the slow corner showed a comparator fault with both inputs near VSS. Clearing the comparator's outputs to VSS during reset mended it on the comparator bench, and the keying study on the mended comparator is not complete, so `comparator_low_input` stays in `signoff/pending`.
+`doc/datasheet.rst` is the integrator's summary of every figure, with its curves. `doc/verification.rst` gives the runs at the crossings of the ranges, the supply through a package, the longer mismatch runs and the recorded sweeps of supply, temperature and trim code. The 30-sample keying run at the slow corner showed a comparator fault with both inputs near VSS. Clearing the comparator's outputs to VSS during reset mended it: the 30-sample keying study at slow and fast makes no error in any sample on the mended comparator (*Verification beyond sign-off*, section *Comparator and detector changes*).
 
 ## What sets the design apart
 
@@ -113,7 +113,7 @@ make startup     # whole-circuit start-up at the typical corner, prints its figu
 make test        # layout, unit tests, then signoff run on every configuration in signoff/
 ```
 
-Other targets: `make gmid` writes the gm/ID tables of the 5 V devices into `build/gmid/`, `make tank` prints each trim code's capacitance and Q at the slow corner at 2.7 and 5.25 V, `make detector` prints the smallest amplitude that raises the flag, and `make comparator` prints the comparator's switched charge per cycle and its delay. `make plots` writes the pictures of the drawn cells into `doc/`. `make supply` runs the start-up and keying benches with VDD through a 1 nH, 0.5 ohm package. `make crossings` and `make mismatch` run the studies in `signoff/studies/sablo_studies.toml`, which CI does not run, and keep their logs in `build/studies/`. `make sweeps` runs amplitude, frequency and current against supply and temperature, the trim codes and 30 start-up mismatch samples from `signoff/studies/sablo_sweeps.toml` (about 70 minutes on four cores). `make sweep-tables` prints their tables for `doc/verification.rst` from the run folders. `make datasheet-runs` runs the flag threshold against supply, the comparator noise and the power-up benches, and `make datasheet` writes `doc/datasheet.rst`, its pictures and the results block of this file from the sign-off runs of `make test` and those studies, without simulating.
+Other targets: `make gmid` writes the gm/ID tables of the 5 V devices into `build/gmid/`, `make tank` prints each trim code's capacitance and Q at the slow corner at 2.7 and 5.25 V, `make detector` prints the smallest amplitude that raises the flag, and `make comparator` prints the comparator's switched charge per cycle and its delay. `make plots` writes the pictures of the drawn cells into `doc/`. `make supply` runs the start-up and keying benches with VDD through a 1 nH, 0.5 ohm package. `make crossings` and `make mismatch` run the studies in `signoff/studies/sablo_studies.toml`, which CI does not run, and keep their logs in `build/studies/`. `make sweeps` runs amplitude, frequency and current against supply and temperature, the trim codes and 30 start-up mismatch samples from `signoff/studies/sablo_sweeps.toml` (about an hour on four cores). `make sweep-tables` prints their tables for `doc/verification.rst` from the run folders. `make datasheet-runs` runs the flag threshold against supply, the comparator noise and the power-up benches, and `make datasheet` writes `doc/datasheet.rst`, its pictures and the results block of this file from the sign-off runs of `make test` and those studies, without simulating.
 
 `signoff/sablo.toml` (kind models) holds every row on the whole circuit, with the core, header and tank simulated from their extracted layout. `signoff/sablo_drawn.toml` (kind analog) runs DRC, LVS, extraction and the block benches of the drawn cells, and plants a layout fault from `tests/faults/`. The layout is one gdstk script, `layout/sablo_layout.py`, and its cells are shown in `doc/sablo_core.png`, `doc/sablo_header.png` and `doc/sablo_tank.png`.
 
