@@ -206,6 +206,106 @@ Extracted core, header and tank, with the detector and comparator schematics, af
 
 Every crossing holds every row's limit again. The extracted circuit starts faster (t90 up to 40.0 ns against 46.2 ns on the schematic), and its tank nodes dip less at the off edge. The trim gates peak at 5.34 V at 5.25 V. On the extracted tank, code 2 is 5.78 pF at sf and fs, 5.14 pF with cap low and 6.46 pF with cap high, with a Q of 867 to 1315. The detector and comparator are not drawn, so their block runs are the schematic runs above.
 
+The same runs again after the comparator's output clears, the two-replica reference and the change to a 50 ps step on KLU (section *Simulation step and solver*), extracted core, header and tank with the detector and comparator schematics, ``make crossings`` on 2026-12-25 at commit 92cb54b (the target stamps no folder; the three runs took 20 minutes on eight cores). The table was printed by ``python3 -m sablo.sweep_tables --crossings`` from the run folders ``build/studies/crossings_skewed`` and ``build/studies/crossings_supply``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Amplitude (V)
+     - Peak core abs(Vgs) (V)
+     - t90 (ns)
+     - Frequency (MHz)
+     - Lowest tank node (V)
+     - Flag rise, fall (ns)
+     - Errors
+   * - sf, 2.7 V
+     - 2.31 to 2.47
+     - 2.61
+     - 28.1 to 38.1
+     - 300.4 to 300.7
+     - -0.047
+     - 48.5 to 59.8, 94.1 to 106.1
+     - 0
+   * - sf, 5.25 V
+     - 4.86 to 5.12
+     - 5.21
+     - 18.2 to 26.1
+     - 299.2 to 300.2
+     - -0.140
+     - 35.2 to 42.3, 110.3 to 111.6
+     - 0
+   * - fs, 2.7 V
+     - 2.33 to 2.50
+     - 2.60
+     - 28.2 to 39.7
+     - 300.2 to 300.5
+     - -0.021
+     - 47.9 to 59.5, 93.1 to 104.5
+     - 0
+   * - fs, 5.25 V
+     - 4.86 to 5.13
+     - 5.20
+     - 18.2 to 26.1
+     - 299.2 to 300.2
+     - -0.101
+     - 35.2 to 42.4, 113.0 to 113.8
+     - 0
+   * - ss, res and cap low, 2.7 V
+     - 2.33 to 2.50
+     - 2.61
+     - 28.2 to 37.6
+     - 317.3 to 317.5
+     - -0.025
+     - 49.2 to 59.2, 79.7 to 88.9
+     - 0
+   * - ss, res and cap low, 5.25 V
+     - 4.95 to 5.23
+     - 5.25
+     - 17.2 to 23.2
+     - 315.1 to 316.6
+     - -0.143
+     - 34.6 to 40.4, 92.8 to 92.9
+     - 0
+   * - ff, res and cap high, 2.7 V
+     - 2.32 to 2.47
+     - 2.60
+     - 29.5 to 40.0
+     - 285.0 to 285.3
+     - -0.021
+     - 48.3 to 60.2, 112.0 to 125.0
+     - 0
+   * - ff, res and cap high, 5.25 V
+     - 4.77 to 5.03
+     - 5.15
+     - 20.8 to 29.2
+     - 284.6 to 285.3
+     - -0.100
+     - 37.1 to 44.7, 132.7 to 134.9
+     - 0
+   * - ff, 2.7 V
+     - 2.40 to 2.56
+     - 2.64
+     - 23.5 to 31.3
+     - 316.4 to 317.0
+     - -0.036
+     - 42.8 to 52.1, 83.8 to 89.8
+     - 0
+   * - ss, 5.25 V
+     - 4.75 to 5.03
+     - 5.15
+     - 22.5 to 29.3
+     - 284.6 to 285.3
+     - -0.118
+     - 37.8 to 45.8, 124.3 to 127.2
+     - 0
+
+Every crossing holds every row's limit, and no keying bit is in error. The flag falls within 134.9 ns at most (ff with res and cap high, 5.25 V), against 250 ns. The trim gates peak at 5.34 V (fs, 5.25 V, 105 C). The block benches at the first four crossings (``build/studies/crossings_blocks``):
+
+- ``tank``: code 2 is 5.14 pF with cap low and 6.46 pF with cap high, with a Q of 867 to 1315, as before.
+- ``detector``: the smallest differential amplitude that raises the flag is 0.88 to 1.06 V at 2.7 V and 1.24 to 1.51 V at 5.25 V (sf, 105 C), against the single NMOS replica's 1.74 V there before. An idle PK sits 0.28 to 0.32 V below REF at 2.7 V, and the reference draws at most 0.43 uA from VTH.
+- ``comparator``: every decision is right, the clock-to-flag delay is 2.3 to 9.9 ns (ss with res low, 2.7 V, 105 C), and the steady switched charge is 12.7 to 17.05 fF a cycle, over the 15 fF budget at 5.25 V as at the fast sign-off corner. The oxide stress at 5.25 V is 5.55 to 5.61 V, which stands open as ``comparator_gate_stress``.
+
 Supply through a package
 ------------------------
 
@@ -684,7 +784,7 @@ The detector bench at the sign-off corners and at the sf and fs crossings, each 
      - 0.28 to 0.30
      - 0.33 to 0.37
 
-Every point holds the project's row ``flag_threshold`` (at most 1.56 V), the closest being sf at 5.25 V and 105 C with 1.51 V, where the single NMOS replica needed 1.75 V. The ``make crossings`` start-up and keying runs above were not repeated on these cells.
+Every point holds the project's row ``flag_threshold`` (at most 1.56 V), the closest being sf at 5.25 V and 105 C with 1.51 V, where the single NMOS replica needed 1.75 V. ``make crossings`` was repeated on these cells (section *Crossings of the ranges*).
 
 The recorded sweeps above were rerun after both changes (section *Recorded sweeps*).
 

@@ -83,3 +83,52 @@ def test_mismatch_table_names_the_worst_sample(tmp_path):
     assert "2.410 (sample 1)" in text
     assert "33.0 (sample 3)" in text
     assert "285.01 to 285.03" in text
+
+
+# Crossings
+
+SUPPLIES = {"sf": 2.7, "fast_low_supply": 2.7}
+
+
+def write_run(root, bench, name, run_log, post_log=None):
+    folder = root / "spec" / bench / name
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(run_log)
+    if post_log is not None:
+        (folder / "post.log").write_text(post_log)
+
+
+def crossing_runs(root, keying_error_line=""):
+    for name, temp in (("sf_temp_-40_vdd_5.25", -40), ("sf_temp_105_vdd_5.25", 105)):
+        hot = temp > 0
+        write_run(root, "startup", name,
+                  f"amplitude_v         =  {4.9 if hot else 5.1}e+00 at=  4.7e-07\n"
+                  f"frequency_mhz = {300.5 if hot else 299.5}\ntank_low_v = -0.1\nvgs_peak_v = 5.2\n",
+                  f"t90_ns = {30 if hot else 22}\n")
+        write_run(root, "keying", name, "tank_low_v = -0.17\n" + keying_error_line,
+                  f"ok_rise_ns = {48 if hot else 40}\nok_fall_ns = 101\nerrors = 0\n")
+
+
+def test_crossing_table_gives_the_range_over_temperature(tmp_path):
+    crossing_runs(tmp_path / "skewed")
+    text = sweep_tables.crossing_table([tmp_path / "skewed"], SUPPLIES)
+    assert ("   * - sf, 5.25 V\n     - 4.90 to 5.10\n     - 5.20\n     - 22.0 to 30.0\n"
+            "     - 299.5 to 300.5\n     - -0.170\n     - 40.0 to 48.0, 101.0\n     - 0") in text
+
+
+def test_crossing_run_that_reports_an_error_fails(tmp_path):
+    crossing_runs(tmp_path / "skewed", keying_error_line="error: PK never rose through REF\n")
+    with pytest.raises(SweepError, match="PK never rose"):
+        sweep_tables.crossing_table([tmp_path / "skewed"], SUPPLIES)
+
+
+def test_crossing_run_without_a_figure_fails(tmp_path):
+    write_run(tmp_path / "skewed", "startup", "sf_temp_-40_vdd_2.7", "amplitude_v = 2.4\n")
+    with pytest.raises(SweepError, match="vgs_peak_v"):
+        sweep_tables.read_runs(tmp_path / "skewed", "startup", SUPPLIES, ("amplitude_v", "vgs_peak_v"))
+
+
+def test_crossing_folder_of_an_unknown_corner_fails(tmp_path):
+    write_run(tmp_path / "skewed", "startup", "nokit_temp_-40", "amplitude_v = 2.4\n")
+    with pytest.raises(SweepError, match="names no corner"):
+        sweep_tables.read_runs(tmp_path / "skewed", "startup", SUPPLIES, ("amplitude_v",))

@@ -113,7 +113,7 @@ make startup     # whole-circuit start-up at the typical corner, prints its figu
 make test        # layout, unit tests, then signoff run on every configuration in signoff/
 ```
 
-Other targets: `make gmid` writes the gm/ID tables of the 5 V devices into `build/gmid/`, `make tank` prints each trim code's capacitance and Q at the slow corner at 2.7 and 5.25 V, `make detector` prints the smallest amplitude that raises the flag, and `make comparator` prints the comparator's switched charge per cycle and its delay. `make plots` writes the pictures of the drawn cells into `doc/`. `make supply` runs the start-up and keying benches with VDD through a 1 nH, 0.5 ohm package. `make crossings` and `make mismatch` run the studies in `signoff/studies/sablo_studies.toml`, which CI does not run, and keep their logs in `build/studies/`. `make sweeps` runs amplitude, frequency and current against supply and temperature, the trim codes and 30 start-up mismatch samples from `signoff/studies/sablo_sweeps.toml` (about an hour on four cores). `make sweep-tables` prints their tables for `doc/verification.rst` from the run folders. `make datasheet-runs` runs the flag threshold against supply, the comparator noise and the power-up benches, and `make datasheet` writes `doc/datasheet.rst`, its pictures and the results block of this file from the sign-off runs of `make test` and those studies, without simulating.
+Other targets: `make gmid` writes the gm/ID tables of the 5 V devices into `build/gmid/`, `make tank` prints each trim code's capacitance and Q at the slow corner at 2.7 and 5.25 V, `make detector` prints the smallest amplitude that raises the flag, and `make comparator` prints the comparator's switched charge per cycle and its delay. `make plots` writes the pictures of the drawn cells into `doc/`. `make supply` runs the start-up and keying benches with VDD through a 1 nH, 0.5 ohm package. `make crossings` and `make mismatch` run the studies in `signoff/studies/sablo_studies.toml`, which CI does not run, and keep their logs in `build/studies/`. `make sweeps` runs amplitude, frequency and current against supply and temperature, the trim codes and 30 start-up mismatch samples from `signoff/studies/sablo_sweeps.toml` (about an hour on four cores). `make sweep-tables` prints their tables for `doc/verification.rst` from the run folders, and `python3 -m sablo.sweep_tables --crossings` the table of the crossings. `make datasheet-runs` runs the flag threshold against supply, the comparator noise and the power-up benches, and `make datasheet` writes `doc/datasheet.rst`, its pictures and the results block of this file from the sign-off runs of `make test` and those studies, without simulating.
 
 `signoff/sablo.toml` (kind models) holds every row on the whole circuit, with the core, header and tank simulated from their extracted layout. `signoff/sablo_drawn.toml` (kind analog) runs DRC, LVS, extraction and the block benches of the drawn cells, and plants a layout fault from `tests/faults/`. The layout is one gdstk script, `layout/sablo_layout.py`, and its cells are shown in `doc/sablo_core.png`, `doc/sablo_header.png` and `doc/sablo_tank.png`.
 
