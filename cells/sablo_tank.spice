@@ -5,7 +5,7 @@
 
 * set the fixed capacitance
 * The fixed part is tuned on the whole circuit with the core, header and tank extracted, so
-* that code 2 resonates at 300 MHz at tt (300.1 MHz). Extraction adds about 0.3 pF across the
+* that code 2 resonates at 300 MHz at tt (299.9 MHz at a 50 ps step). Extraction adds about 0.3 pF across the
 * tank, mostly metal4 over the metal3 plates, and the drawn core about 40 fF more.
 xcfix1 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=24.69 l=24.69 $ 1.22 pF, four pieces to stay under 30 um a side
 xcfix2 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=24.69 l=24.69 $ top plate alternates so both nodes see one bottom plate in two

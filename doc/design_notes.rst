@@ -75,7 +75,7 @@ Flag threshold read low on a VDD/2 bench
    The detector bench centred its carrier on VDD/2, while the core's trip point is 1.21 to 1.26 V at 2.7 V and 2.48 to 2.54 V at 5.25 V. Centred on the trip point, the smallest amplitude that raises the flag is 0.94 to 0.98 V at 2.7 V and 1.42 to 1.50 V at 5.25 V, against 0.68 to 1.28 V before. The sf process at 5.25 V and 105 C needs 1.74 V, which still lies under the 1.8 V limit.
 
 Tank array 5% high after extraction
-   Extraction added 0.31 pF across the array at code 2, mostly metal4 over the metal3 plates of the fixed capacitors, and the drawn core added about 40 fF more. The fixed pieces went from 25.61 to 24.69 um a side, which brings code 2 back to 300.1 MHz at tt on the extracted core, header and tank.
+   Extraction added 0.31 pF across the array at code 2, mostly metal4 over the metal3 plates of the fixed capacitors, and the drawn core added about 40 fF more. The fixed pieces went from 25.61 to 24.69 um a side, which brings code 2 back to 300.1 MHz at tt on the extracted core, header and tank (299.9 MHz since the start-up bench steps at 50 ps).
 
 Header pull-up drawn in pieces
    The 43 um pull-up resistor was drawn as five 8.6 um pieces, and each extra pair of heads adds resistance in the kit's model, so five pieces give about 48 kohm at tt where one piece gives 44 kohm. The schematic now lists the five pieces as drawn.
@@ -103,7 +103,7 @@ Flag pulse during power-up
    While VDD ramps from 0 V with DATA low, OK pulses high once at tt (18 ns at VDD 1.17 V with a 10 us ramp, 84 ns at 1.43 V with a 1 us ramp) and at fast (159 ns at 0.80 V with a 10 us ramp, 86 ns at 1.11 V with a 1 us ramp), and stays low at slow (``make datasheet-runs``, power-up bench, extracted core, header and tank, commit b098c97 with the output clears and the two-replica reference). Before those changes the pulses were 49 and 103 ns at tt and 158 ns and two of 80 ns in all at fast (commit d2ea0ad). The SR latch has no power-up reset, and the comparator clears it only once the clock and supply are large enough to run the StrongARM. After the ramp OK follows DATA. It is not mended, and the datasheet tells you to ignore OK until VDD is within its range.
 
 Trim range under the capacitor spread
-   Codes 0 to 3 span 13.2 MHz (4.4% at tt) at every corner, while code 2 lies at 285.7 MHz at slow (cap high) and 316.6 MHz at fast (cap low), so no code brings the slow or fast corner to 300 MHz (``make sweeps``, extracted core, header and tank). The specification bounds no frequency, so the range is recorded and was not changed.
+   Codes 0 to 3 span 13.1 to 13.2 MHz (4.4% at tt) at every corner, while code 2 lies at 285.5 MHz at slow (cap high) and 316.4 MHz at fast (cap low), so no code brings the slow or fast corner to 300 MHz (``make sweeps`` of 2026-12-25 at bcec441 and 7e23d5c, extracted core, header and tank). The specification bounds no frequency, so the range is recorded and was not changed.
 
 Model frequency from a singular operating point
    The model's AC run of the tank with the biased core fed the common mode through two 100 uH chokes, which with the transformer primary close a loop of inductors at DC. Its operating point was singular, so ngspice fell back to a transient operating point, which took about 4 minutes a run and left the core off its balanced point: at tt, 27 C the model gave 304.85 MHz against 299.92 MHz on the transistors, and the model frequency stepped unevenly with the trim code (from +0.3 to -8.7 MHz a step). Each choke now has 1 ohm in series, which opens the loop at DC and leaves the tank alone with the same resonance and loss. The model now gives 299.52 MHz at tt, 27 C (error 0.13%), with the same amplitude, and a model run takes under a minute (``signoff sim signoff/sablo.toml model --corner tt``, extracted core, header and tank, on the changes committed as bcec441).
