@@ -724,7 +724,7 @@ Every sample meets the amplitude and start-up limits. Over the samples the ampli
 Comparator and detector changes
 -------------------------------
 
-Two changes came after the runs above. The comparator's outputs are now cleared to VSS during reset in place of being equalized, which mends its wrong decisions with both inputs low, and REF is now the mean of an NMOS and a PMOS replica at half the earlier current, which keeps the flag threshold under its limit at the sf crossing (design notes, *Comparator decisions with both inputs low* and *Flag threshold against the comparator offset*). The comparator block benches now drive REF through the reference's 2.7 Mohm source resistance in place of 10 kohm. The runs below were made on 2026-12-25 on the cells of commit 59358c2 (the keying study on the same cells at a later commit, as its row says), with the detector and comparator schematics and, where the bench has them, the extracted core, header and tank.
+Two changes came after the mismatch runs (section *Mismatch*) and the first two tables of the crossings. The comparator's outputs are now cleared to VSS during reset in place of being equalized, which mends its wrong decisions with both inputs low, and REF is now the mean of an NMOS and a PMOS replica at half the earlier current, which keeps the flag threshold under its limit at the sf crossing (design notes, *Comparator decisions with both inputs low* and *Flag threshold against the comparator offset*). The comparator block benches now drive REF through the reference's 2.7 Mohm source resistance in place of 10 kohm. The runs below were made on 2026-12-25 on the cells of commit 59358c2 (the keying study on the same cells at a later commit, as its row says), with the detector and comparator schematics and, where the bench has them, the extracted core, header and tank.
 
 .. list-table::
    :header-rows: 1
