@@ -72,7 +72,7 @@ The block benches of the detector and comparator were run with `signoff sim` on 
 | Comparator supply charge a clock cycle, decision toggling | 19.2 to 25.1 fF, which includes the 50 fF OK load and both latch flips | tt 3.3 V, slow 2.7 V, fast 5.25 V | `make comparator` |
 | Comparator clock-to-flag delay | 3.2 to 6.3 ns before the output clears, 8.3 ns at slow after them (commit 7357401) | tt 3.3 V, slow 2.7 V, fast 5.25 V | `make comparator` |
 
-The supply current at the enable edge is 24 to 26 mA for the first 20 ns at the fast corner (33 mA peak) against 12 mA while oscillating. Fed through 1 nH and 0.5 ohm with no decoupling capacitor, VDD droops by at most 110 mV and every row still holds (`make supply`, schematic), so the IP needs no decoupling of its own.
+The supply current at the enable edge is 24 to 26 mA for the first 20 ns at the fast corner (33 mA peak) against 12 mA while oscillating. Fed through 1 nH and 0.5 ohm with no decoupling capacitor, VDD droops by at most 110 mV and every row still holds (`make supply`, schematic, commit 6b8d92d, before the comparator's output clears and the two-replica reference), so the IP needs no decoupling of its own.
 
 `doc/datasheet.rst` is the integrator's summary of every figure, with its curves. `doc/verification.rst` gives the runs at the crossings of the ranges, the supply through a package, the longer mismatch runs and the recorded sweeps of supply, temperature and trim code. The 30-sample keying run at the slow corner showed a comparator fault with both inputs near VSS. Clearing the comparator's outputs to VSS during reset mended it: the 30-sample keying study at slow and fast makes no error in any sample on the mended comparator (*Verification beyond sign-off*, section *Comparator and detector changes*).
 
@@ -121,7 +121,7 @@ Every bench is a plain ngspice deck in `bench/` that instantiates `sablo_top` wi
 
 ## Model
 
-`sablo/model.py` predicts the amplitude by describing function. At each corner it sweeps the header and core in DC against a floating differential voltage to 1.3 VDD either way, takes the tank's parallel resistance from an AC run of `sablo_tank` with the transformer at the trim code (2 unless `--code` or the sweep sets another), and solves for the amplitude at which the fundamental of the pair's current times that resistance equals the amplitude. It clips that figure at VCORE, read on the header's load line (VCORE against supply current, from the same sweep) at the supply current averaged over the solved cycle, and prints the unclipped figure beside it. The frequency comes from the same AC run with the biased core added, whose common mode is fed through two chokes with 1 ohm each, so that the core sits at its balanced DC operating point. It runs as the `model` bench, simulates the whole circuit in the same run, and prints the amplitude and frequency errors. Equation (9) of Zhang, Ma and Zhao, "An expression for oscillation amplitude of NMOS/PMOS complementary cross-coupled LC-tank oscillator", section II, is printed beside it as `equation_nine_v`. It reads 3.89 V at tt against 3.06 V on the transistors, because it holds neither the tank loss nor the drain ballast.
+`sablo/model.py` predicts the amplitude by describing function. At each corner it sweeps the header and core in DC against a floating differential voltage to 1.3 VDD either way, takes the tank's parallel resistance from an AC run of `sablo_tank` with the transformer at the trim code (2 unless `--code` or the sweep sets another), and solves for the amplitude at which the fundamental of the pair's current times that resistance equals the amplitude. It clips that figure at VCORE, read on the header's load line (VCORE against supply current, from the same sweep) at the supply current averaged over the solved cycle, and prints the unclipped figure beside it. The frequency comes from the same AC run with the biased core added, whose common mode is fed through two chokes with 1 ohm each, so that the core sits at its balanced DC operating point. It runs as the `model` bench, simulates the whole circuit in the same run, and prints the amplitude and frequency errors. Equation (9) of Zhang, Ma and Zhao, "An expression for oscillation amplitude of NMOS/PMOS complementary cross-coupled LC-tank oscillator", section II, is printed beside it as `equation_nine_v`. It reads 3.89 V at tt against 3.06 V on the transistors (model run of the sign-off at a9c936e), because it holds neither the tank loss nor the drain ballast.
 
 ## Documents
 
