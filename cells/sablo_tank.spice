@@ -40,7 +40,8 @@ xrb2 u2n OUTN VSS sky130_fd_pr__res_high_po w=0.35 l=99.53 $ as xra2
 * hold the trim gates
 * The tank common mode steps by about VCORE/2 as the carrier keys on, and the switch channels
 * couple that step into gates fed through 10 kohm. The holds keep a set gate under 5.35 V at
-* 5.25 V and a cleared gate under 0.3 V.
+* 5.25 V (5.34 V at slow, 105 C) and a cleared gate under 0.34 V (0.335 V at fast, code 0,
+* 105 C), start-up bench on the extracted cells.
 xchold0 TRIM0 VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ 0.9 pF
 xchold1 TRIM1 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, twice for the 2x unit
 
