@@ -8,29 +8,43 @@ vsupply VDD 0 {vdd}
 vclock clock_source 0 pulse(0 {vdd} 9.5n 1n 1n 9n 20n)
 rclock clock_source CLK 1k
 
-* Step PK from 10 mV above REF to 10 mV below and back. PK and REF are
-* loaded as the detector loads them. PK has its hold capacitor, wiring and
-* droop resistor, and its source is raised by the divider so that the level
-* is right. REF has its capacitor and the 2.7 Mohm source resistance of
-* the detector's reference (tt, 3.3 V). Each step comes 2 ns after a rising edge, so PK has settled to
-* within 0.1 mV of its new level (10 kohm into 0.41 pF) by the next edge.
+* Drive PKP and PKN through the detector's loads. Each has its hold
+* capacitor, wiring and droop resistor, and its source is raised by the
+* divider so that the level is right. REF has its capacitor and the
+* 2.8 Mohm source resistance of the detector's reference (tt, 3.3 V).
+* Every step comes 2 ns after a rising clock edge. A 10 mV step settles
+* to within 0.6 mV by the next edge (10 kohm into 0.61 pF), and a step up
+* from VSS does not, so the edge after it is not judged.
 .param peak_divider={1 + 10k/200k}
-vpeak peak_source 0 pwl(0 {(vref+0.01)*peak_divider} 172n {(vref+0.01)*peak_divider} 173n {(vref-0.01)*peak_divider} 292n {(vref-0.01)*peak_divider} 293n {(vref+0.01)*peak_divider})
-rpeak peak_source PK 10k
-cpeak PK 0 0.41p
-rdroop PK 0 200k
+.param up={(vref+0.01)*peak_divider} down={(vref-0.01)*peak_divider}
+.param high={0.7*vdd*peak_divider} idle={(vref-0.25)*peak_divider}
+
+* Both inputs step down by 20 mV and back, then one input sits at VSS while
+* the other is high (a latched core), first PKP and then PKN, then both sit
+* below REF (a core that has not started, then a core keyed off).
+vpeakp peakp_source 0 pwl(0 {up} 172n {up} 173n {down} 292n {down} 293n {up}
++ 412n {up} 413n 0 492n 0 493n {up} 552n {up} 553n {high} 632n {high} 633n {up}
++ 692n {up} 693n {idle} 772n {idle} 773n 0 852n 0 853n {up})
+vpeakn peakn_source 0 pwl(0 {up} 172n {up} 173n {down} 292n {down} 293n {up}
++ 412n {up} 413n {high} 492n {high} 493n {up} 552n {up} 553n 0 632n 0 633n {up}
++ 692n {up} 693n {idle} 772n {idle} 773n 0 852n 0 853n {up})
+rpeakp peakp_source PKP 10k
+cpeakp PKP 0 0.61p
+rdroopp PKP 0 200k
+rpeakn peakn_source PKN 10k
+cpeakn PKN 0 0.61p
+rdroopn PKN 0 200k
 vreplica replica_source 0 {vref}
-rreplica replica_source REF 2.72meg
+rreplica replica_source REF 2.8meg
 creplica REF 0 0.205p
 
 * place the comparator and load OK with the next stage
-xcomparator PK REF CLK OK VDD 0 sablo_comparator
+xcomparator PKP PKN REF CLK OK VDD 0 sablo_comparator
 cflag OK 0 50f
 
 .control
-save v(OK) v(CLK) v(VDD) v(PK) v(REF) i(vsupply) v(xcomparator.clkb) v(xcomparator.limit) v(xcomparator.tail) v(xcomparator.drain_pk) v(xcomparator.drain_ref) v(xcomparator.out_pk) v(xcomparator.out_ref) v(xcomparator.set_mid) v(xcomparator.set_n) v(xcomparator.reset_mid) v(xcomparator.reset_n) v(xcomparator.ok_hold) v(xcomparator.ok_n)
 echo running the transient
-tran 20p 380n
+tran 20p 960n
 echo measuring
 
 * mark every measure as failed before it runs
@@ -72,6 +86,24 @@ if charge_toggle_ff > charge_per_cycle_ff
 end
 let idd_ua = charge_steady_ff*1e-15*supply*50e6*1e6
 
+* Integrate only the current that the clock source delivers, since the
+* pin returns its charge on the falling edge and the net sum is near zero.
+let clock_drawn = (abs(i(vclock)) - i(vclock))/2
+let q_clock_high = -1
+let q_clock_low = -1
+meas tran q_clock_high integ clock_drawn from=48n to=168n
+meas tran q_clock_low integ clock_drawn from=228n to=288n
+if q_clock_high <= 0
+  let failed = failed + 1
+end
+if q_clock_low <= 0
+  let failed = failed + 1
+end
+let clk_charge_ff = q_clock_high/6/supply*1e15
+if q_clock_low/3/supply*1e15 > clk_charge_ff
+  let clk_charge_ff = q_clock_low/3/supply*1e15
+end
+
 * time each OK edge from the rising CLK edge that caused it
 let half = supply/2
 meas tran t_fall when v(OK)=$&half fall=1 from=172n
@@ -101,59 +133,88 @@ if delay_rise_ns > delay_ns
   let delay_ns = delay_rise_ns
 end
 
-* Sample OK 9 ns after the edges whose decision is not in doubt; the edges
-* at 190 ns and 310 ns see PK still settling and are skipped.
+* Sample OK 18 ns after each judged edge, just before the next one, so a
+* slow decision is still counted. The edges at 190, 310, 510, 650 and
+* 870 ns see an input still settling and are not judged.
 let errors = 0
-foreach edge 50 70 90 110 130 150 170 330 350
+foreach edge 50 70 90 110 130 150 170 330 350 370 390 410 530 550 670 690 890 910 930
   let sample = -1e3
-  let at_time = $edge*1e-9 + 9e-9
+  let at_time = $edge*1e-9 + 18e-9
   meas tran sample find v(OK) at=$&at_time
   if sample < -100
     let failed = failed + 1
   end
   if sample < half
+    echo "wrong decision: OK low after the edge at $edge ns"
     let errors = errors + 1
   end
 end
-foreach edge 210 230 250 270 290
+foreach edge 210 230 250 270 290 430 450 470 490 570 590 610 630 710 730 750 770 790 810 830 850
   let sample = -1e3
-  let at_time = $edge*1e-9 + 9e-9
+  let at_time = $edge*1e-9 + 18e-9
   meas tran sample find v(OK) at=$&at_time
   if sample < -100
     let failed = failed + 1
   end
   if sample > half
+    echo "wrong decision: OK high after the edge at $edge ns"
     let errors = errors + 1
   end
 end
 let errors = errors + failed
 
 * Oxide stress of every device
-* Each device is listed by its gate, drain, source and body node, and its
-* figure is the largest abs(Vgs), abs(Vgd) or abs(Vgb) over the whole run,
-* first clock edges included.
+* Each device is listed as its name, gate, drain, source and body node,
+* and its figure is the largest abs(Vgs), abs(Vgd) or abs(Vgb) over the
+* whole run, first clock edges included.
 let n_vdd = v(VDD)
 let n_vss = 0*v(VDD)
 let n_clk = v(CLK)
-let n_pk = v(PK)
+let n_pkp = v(PKP)
+let n_pkn = v(PKN)
 let n_ref = v(REF)
 let n_ok = v(OK)
-foreach node clkb limit tail drain_pk drain_ref out_pk out_ref set_mid set_n reset_mid reset_n ok_hold ok_n
+foreach node clkb limit tail drain_pk drain_ref out_pk out_ref set_mid set_n set_low reset_mid reset_n reset_low set_high reset_high ok_hold ok_n
   let n_{$node} = v(xcomparator.$node)
 end
-set devices = ( clk_n clk_p limit tail in_pk in_ref up_pk up_ref down_pk down_ref clear_pk clear_ref set_up set_pre set_down reset_up reset_pre reset_down latch_set latch_reset hold_p hold_n keep_p keep_n ok_n ok_p )
-set gates = ( clk clk vss clkb pk ref out_ref out_pk out_ref out_pk clkb clkb out_ref clk out_ref out_pk clk out_pk set_n reset_n ok_hold ok_hold ok_n ok_n ok_n ok_n )
-set drains = ( clkb clkb limit tail drain_pk drain_ref out_pk out_ref out_pk out_ref out_pk out_ref set_mid set_n set_n reset_mid reset_n reset_n ok_hold ok_n ok_n ok_n ok_hold ok_hold ok ok )
-set sources = ( vss vdd vdd limit tail tail drain_pk drain_ref vss vss vss vss vdd set_mid out_pk vdd reset_mid out_ref vdd vdd vdd vss vdd vss vss vdd )
-set bodies = ( vss vdd vdd vdd vdd vdd vdd vdd vss vss vss vss vdd vdd vss vdd vdd vss vdd vdd vdd vss vdd vss vss vdd )
+set stress = ( clk_n clk clkb vss vss clk_p clk clkb vdd vdd )
+set stress = ( $stress limit vss limit vdd vdd tail clkb tail limit vdd )
+set stress = ( $stress in_pkp pkp drain_pk tail vdd in_pkn pkn drain_pk tail vdd )
+set stress = ( $stress in_ref_a ref drain_ref tail vdd in_ref_b ref drain_ref tail vdd )
+set stress = ( $stress up_pk out_ref out_pk drain_pk vdd up_ref out_pk out_ref drain_ref vdd )
+set stress = ( $stress down_pk out_ref out_pk vss vss down_ref out_pk out_ref vss vss )
+set stress = ( $stress clear_pk clkb out_pk vss vss clear_ref clkb out_ref vss vss )
+set stress = ( $stress set_up out_ref set_mid vdd vdd set_pre clk set_n set_mid vdd )
+set stress = ( $stress set_shield vdd set_n set_low vss set_down out_ref set_low out_pk vss )
+set stress = ( $stress reset_up out_pk reset_mid vdd vdd reset_pre clk reset_n reset_mid vdd )
+set stress = ( $stress reset_shield vdd reset_n reset_low vss reset_down out_pk reset_low out_ref vss )
+set stress = ( $stress latch_set set_n set_high vdd vdd latch_reset reset_n reset_high vdd vdd )
+set stress = ( $stress set_guard vss ok_hold set_high vdd reset_guard vss ok_n reset_high vdd )
+set stress = ( $stress hold_p ok_hold ok_n vdd vdd hold_n ok_hold ok_n vss vss )
+set stress = ( $stress keep_p ok_n ok_hold vdd vdd keep_n ok_n ok_hold vss vss )
+set stress = ( $stress ok_n ok_n ok vss vss ok_p ok_n ok vdd vdd )
+let entries = $#stress
+let devices = floor(entries/5)
+if entries <> 5*devices
+  echo "error: the stress list has $&entries entries, not five a device"
+  let failed = failed + 1
+  let errors = errors + 1
+end
+echo "checking the oxide of $&devices devices"
 let gate_stress_v = 0
 set worst_device = none
-let index = 1
-while index <= 26
-  set gate = $gates[$&index]
-  set drain = $drains[$&index]
-  set source = $sources[$&index]
-  set body = $bodies[$&index]
+let index = 0
+while index < devices
+  let slot = index*5 + 1
+  set device = $stress[$&slot]
+  let slot = slot + 1
+  set gate = $stress[$&slot]
+  let slot = slot + 1
+  set drain = $stress[$&slot]
+  let slot = slot + 1
+  set source = $stress[$&slot]
+  let slot = slot + 1
+  set body = $stress[$&slot]
   let across_drain = vecmax(abs(n_{$gate} - n_{$drain}))
   let across_source = vecmax(abs(n_{$gate} - n_{$source}))
   let across_body = vecmax(abs(n_{$gate} - n_{$body}))
@@ -166,7 +227,7 @@ while index <= 26
   end
   if device_stress > gate_stress_v
     let gate_stress_v = device_stress
-    set worst_device = $devices[$&index]
+    set worst_device = $device
   end
   let index = index + 1
 end
@@ -176,6 +237,7 @@ echo figures
 print charge_per_cycle_ff
 print charge_steady_ff
 print charge_toggle_ff
+print clk_charge_ff
 print idd_ua
 print delay_ns
 print errors

@@ -13,20 +13,27 @@ vsupply VDD 0 {vdd}
 vclock clock_source 0 pulse({vdd} 0 9.5n 1n 1n 9n 20n)
 rclock clock_source CLK 1k
 
-* hold PK and REF at the REF level with the detector's loads
+* hold PKP, PKN and REF at the REF level with the detector's loads
 .param peak_divider={1 + 10k/200k}
 vpeak peak_source 0 {vref*peak_divider}
-rpeak peak_source PK 10k
-cpeak PK 0 0.41p
-rdroop PK 0 200k
+rpeakp peak_source PKP 10k
+cpeakp PKP 0 0.61p
+rdroopp PKP 0 200k
+rpeakn peak_source PKN 10k
+cpeakn PKN 0 0.61p
+rdroopn PKN 0 200k
 vreplica replica_source 0 {vref}
-rreplica replica_source REF 2.72meg
+rreplica replica_source REF 2.8meg
 creplica REF 0 0.205p
 
-* Put the input source in series with the PK pin, so that the noise is
-* referred to the comparator's own input and the loads stay on PK. It adds
-* 1 mV from 1 ns, so that the transient decides the same way at every corner.
-vinput PK_pin PK dc 0 ac 1 pwl(0 0 1n 1m)
+* Put the input in series with both PK pins, so that the noise is referred
+* to the comparator's own input and the loads stay on PKP and PKN. The
+* noiseless controlled sources copy one input source into both pins, since
+* .noise takes a single input. It adds 1 mV from 1 ns, so that the
+* transient decides the same way at every corner.
+vinput input 0 dc 0 ac 1 pwl(0 0 1n 1m)
+einputp PKP_pin PKP input 0 1
+einputn PKN_pin PKN input 0 1
 
 * Start the operating point at the balance point of the latch. With both
 * inputs equal the circuit is symmetric, so the solution stays there
@@ -34,7 +41,7 @@ vinput PK_pin PK dc 0 ac 1 pwl(0 0 1n 1m)
 .nodeset v(xcomparator.out_pk)=1 v(xcomparator.out_ref)=1 v(xcomparator.drain_pk)={0.7*vdd} v(xcomparator.drain_ref)={0.7*vdd}
 
 * place the comparator and load OK with the next stage
-xcomparator PK_pin REF CLK OK VDD 0 sablo_comparator
+xcomparator PKP_pin PKN_pin REF CLK OK VDD 0 sablo_comparator
 cflag OK 0 50f
 
 .control
@@ -105,7 +112,7 @@ let failed = $failed
 * and one over 1% of the total voids the figure.
 let negative_noise_devices = 0
 let negative_power = 0
-foreach device xclk_n xclear_pk xclear_ref xdown_pk xdown_ref xset_down xreset_down xhold_n xkeep_n xok_n
+foreach device xclk_n xclear_pk xclear_ref xdown_pk xdown_ref xset_shield xset_down xreset_shield xreset_down xhold_n xkeep_n xok_n
   let share = inoise_total.m.xcomparator.{$device}.msky130_fd_pr__nfet_g5v0d10v5.id
   if share < 0
     echo "negative thermal noise power on $device: $&share V2"
@@ -113,7 +120,7 @@ foreach device xclk_n xclear_pk xclear_ref xdown_pk xdown_ref xset_down xreset_d
     let negative_power = negative_power - share
   end
 end
-foreach device xclk_p xlimit xtail xin_pk xin_ref xup_pk xup_ref xset_up xset_pre xreset_up xreset_pre xlatch_set xlatch_reset xhold_p xkeep_p xok_p
+foreach device xclk_p xlimit xtail xin_pkp xin_pkn xin_ref_a xin_ref_b xup_pk xup_ref xset_up xset_pre xreset_up xreset_pre xlatch_set xlatch_reset xset_guard xreset_guard xhold_p xkeep_p xok_p
   let share = inoise_total.m.xcomparator.{$device}.msky130_fd_pr__pfet_g5v0d10v5.id
   if share < 0
     echo "negative thermal noise power on $device: $&share V2"
@@ -134,7 +141,10 @@ if negative_share_pct > 1
 end
 
 * split out the input pair and the NMOS latch pair
-let input_pair_power = inoise_total.m.xcomparator.xin_pk.msky130_fd_pr__pfet_g5v0d10v5 + inoise_total.m.xcomparator.xin_ref.msky130_fd_pr__pfet_g5v0d10v5
+let input_pair_power = 0
+foreach device xin_pkp xin_pkn xin_ref_a xin_ref_b
+  let input_pair_power = input_pair_power + inoise_total.m.xcomparator.{$device}.msky130_fd_pr__pfet_g5v0d10v5
+end
 let latch_power = inoise_total.m.xcomparator.xdown_pk.msky130_fd_pr__nfet_g5v0d10v5 + inoise_total.m.xcomparator.xdown_ref.msky130_fd_pr__nfet_g5v0d10v5
 let input_pair_noise_mv = sqrt(input_pair_power)*1e3
 let latch_share_pct = 100*latch_power/noise_power

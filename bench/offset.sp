@@ -8,24 +8,27 @@ vsupply VDD 0 {vdd}
 vclock clock_source 0 pulse(0 {vdd} 9.5n 1n 1n 9n 20n)
 rclock clock_source CLK 1k
 
-* Ramp PK through REF and back, 2 mV a clock period. PK and REF are loaded
-* as the detector loads them, PK with its droop resistor behind a raised
-* source and REF through the reference's 2.7 Mohm source resistance.
+* Ramp PKP and PKN together through REF and back, 2 mV a clock period.
+* Each is loaded as the detector loads it, with its droop resistor behind a
+* raised source, and REF sees the reference's 2.8 Mohm source resistance.
 .param peak_divider={1 + 10k/200k}
 vpeak peak_source 0 pwl(0 {(vref-span)*peak_divider} 100n {(vref-span)*peak_divider} 3.1u {(vref+span)*peak_divider} 6.1u {(vref-span)*peak_divider})
-rpeak peak_source PK 10k
-cpeak PK 0 0.41p
-rdroop PK 0 200k
+rpeakp peak_source PKP 10k
+cpeakp PKP 0 0.61p
+rdroopp PKP 0 200k
+rpeakn peak_source PKN 10k
+cpeakn PKN 0 0.61p
+rdroopn PKN 0 200k
 vreplica replica_source 0 {vref}
-rreplica replica_source REF 2.72meg
+rreplica replica_source REF 2.8meg
 creplica REF 0 0.205p
 
 * place the comparator and load OK with the next stage
-xcomparator PK REF CLK OK VDD 0 sablo_comparator
+xcomparator PKP PKN REF CLK OK VDD 0 sablo_comparator
 cflag OK 0 50f
 
 .control
-save v(OK) v(PK) v(REF) v(VDD)
+save v(OK) v(PKP) v(PKN) v(REF) v(VDD)
 echo running the ramp
 tran 50p 6.1u
 
@@ -41,7 +44,7 @@ end
 if t_fall < 0
   echo "error: OK never fell on the falling ramp"
 end
-let input = v(PK) - v(REF)
+let input = (v(PKP) + v(PKN))/2 - v(REF)
 meas tran flip_up find input at=$&t_rise
 meas tran flip_down find input at=$&t_fall
 let offset_mv = (flip_up + flip_down)/2*1e3

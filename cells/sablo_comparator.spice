@@ -1,17 +1,21 @@
 * Carrier-OK comparator
-.subckt sablo_comparator PK REF CLK OK VDD VSS
+.subckt sablo_comparator PKP PKN REF CLK OK VDD VSS
 
 * clock inverter
 xclk_n clkb CLK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel keeps the crowbar low on the 1 ns clock edge
-xclk_p clkb CLK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same, and small load on the CLK pin
+xclk_p clkb CLK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short, so its channel charge is small and it holds clkb at VDD as CLK rises; at L 2 um clkb reached 5.61 V
 
 * tail
 xlimit limit VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always on, caps the tail current at 5.25 V so the inputs kick less
 xtail tail clkb limit VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, it only switches
 
-* input pair
-xin_pk drain_pk PK tail VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small gate keeps kickback and drain charge low
-xin_ref drain_ref REF tail VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xin_pk
+* Split the PK side of the input pair, one device for each tank node's
+* peak. The branch carries the sum of both currents, so the lower peak
+* decides and a latched or stopped core keeps OK low.
+xin_pkp drain_pk PKP tail VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small gate keeps kickback and drain charge low
+xin_pkn drain_pk PKN tail VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ beside xin_pkp, so the lower peak wins the branch
+xin_ref_a drain_ref REF tail VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xin_pkp
+xin_ref_b drain_ref REF tail VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xin_pkn
 
 * regenerative pairs
 xup_pk out_pk out_ref drain_pk VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, output load sets the power
@@ -28,20 +32,37 @@ xclear_ref out_ref clkb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1
 * Buffer each output into a node that is precharged every cycle, so the
 * core sees the same load whatever the latch holds. Each pull-down returns
 * to the other output, so it stays off while both outputs rise together.
+* The precharged nodes rise about 0.3 V over VDD when the precharge turns
+* off on the clock edge and the outputs climb together. The shields, with
+* their gates on VDD, keep that rise off the pull-downs' gate oxide, whose
+* gates can sit 0.1 V under VSS at the same moment.
 xset_up set_mid out_ref VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, blocks precharge until the output is reset
 xset_pre set_n CLK set_mid VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, next to set_n so the output swing cannot couple in
-xset_down set_n out_ref out_pk VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one gate of load on the core
+xset_shield set_n VDD set_low VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds set_low at least one threshold under VDD
+xset_down set_low out_ref out_pk VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one gate of load on the core
 xreset_up reset_mid out_pk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xset_up
 xreset_pre reset_n CLK reset_mid VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xset_pre
-xreset_down reset_n out_pk out_ref VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xset_down
+xreset_shield reset_n VDD reset_low VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xset_shield
+xreset_down reset_low out_pk out_ref VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xset_down
 
-* set-reset latch
-xlatch_set ok_hold set_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls up only, so set_n drives one PMOS gate
-xlatch_reset ok_n reset_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xlatch_set
+* Set-reset latch
+* Each pull-up reaches its latch node through a guard with its gate on
+* VSS, which keeps the pull-up's drain at least one threshold over VSS, so
+* a precharged node over VDD never faces a latch node at VSS.
+xlatch_set set_high set_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice minimum, so the stack with xset_guard overpowers xkeep_n at slow, 2.7 V
+xlatch_reset reset_high reset_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches xlatch_set
+xset_guard ok_hold VSS set_high VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches xlatch_set
+xreset_guard ok_n VSS reset_high VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches xlatch_set
 xhold_p ok_n ok_hold VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xhold_n ok_n ok_hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak enough for xlatch_reset to overpower at fs
+xhold_n ok_n ok_hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak enough for xlatch_reset and its guard to overpower at slow, 2.7 V; at L 3 um OK fell late and the latch nodes rose higher
 xkeep_p ok_hold ok_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xkeep_n ok_hold ok_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak enough for xlatch_set to overpower at fs
+xkeep_n ok_hold ok_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xhold_n
+
+* Load both latch nodes. When the latch flips, the rising node couples
+* into the one still high and lifts it over VDD. The latch flips only with
+* OK, so this charge is not drawn in a steady state.
+xcap_hold ok_hold VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ 4.5 fF keeps the latch nodes within 0.13 V of VDD, and 12.5 fF made OK 2 ns later at slow, 2.7 V
+xcap_n ok_n VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ matches xcap_hold
 
 * output inverter
 xok_n OK ok_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 50 fF in under 2 ns at the slow corner
@@ -56,6 +77,10 @@ cwire_out_pk out_pk VSS 0.5f
 cwire_out_ref out_ref VSS 0.5f
 cwire_set_n set_n VSS 0.5f
 cwire_reset_n reset_n VSS 0.5f
+cwire_set_low set_low VSS 0.5f
+cwire_reset_low reset_low VSS 0.5f
+cwire_set_high set_high VSS 0.5f
+cwire_reset_high reset_high VSS 0.5f
 cwire_ok_hold ok_hold VSS 0.5f
 cwire_ok_n ok_n VSS 0.5f
 cwire_ok OK VSS 1f
