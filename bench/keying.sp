@@ -20,7 +20,7 @@ rdata data_source data 1k
 vclk clock_source 0 pulse(0 {vdd} 5n 1n 1n 9n 20n)
 rclk clock_source clk 1k
 vth threshold_source 0 {0.6*vdd}
-rth threshold_source vth 1k
+rth threshold_source vth 1meg
 vtrim1 trim1_source 0 {vdd*floor(code/2)}
 rtrim1 trim1_source trim1 10k
 vtrim0 trim0_source 0 {vdd*(code-2*floor(code/2))}
@@ -33,7 +33,7 @@ xprimary outp outn seed vss transformer
 vseed seed outn pwl(0 30u 500n 30u 501n 0 1500n 0 1501n 30u 2000n 30u 2001n 0 2500n 0 2501n 30u)
 
 .control
-save v(data) v(outp) v(outn) i(vseed) v(xdut.pk) v(xdut.ref) v(clk) v(ok) v(vdd) v(vdd_board)
+save v(data) v(outp) v(outn) i(vseed) v(xdut.pkp) v(xdut.pkn) v(xdut.ref) v(clk) v(ok) v(vdd) v(vdd_board)
 * 50 ps is the coarsest step that sablo.measure takes for the 300 MHz carrier
 tran 50p 3u
 
@@ -51,11 +51,12 @@ let vdd_droop_mv = (vdd_board_level - vdd_low)*1e3
 echo "vdd_droop_mv = $&vdd_droop_mv"
 
 * Record for the edge measurements
-linearize v(data) v(outp) v(outn) i(vseed) v(xdut.pk) v(xdut.ref) v(clk) v(ok)
+linearize v(data) v(outp) v(outn) i(vseed) v(xdut.pkp) v(xdut.pkn) v(xdut.ref) v(clk) v(ok)
 let data = v(data)
 let vdiff = v(outp) - v(outn)
 let iprim = i(vseed)
-let pk = v(xdut.pk)
+* PK is the lower of the two node peaks, which the comparator answers to
+let pk = (v(xdut.pkp) + v(xdut.pkn) - abs(v(xdut.pkp) - v(xdut.pkn)))/2
 let ref = v(xdut.ref)
 let clk = v(clk)
 let ok = v(ok)

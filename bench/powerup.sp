@@ -19,7 +19,7 @@ vclock_unit clock_unit 0 pulse(0 1 5n 1n 1n 9n 20n)
 bclock clock_source 0 v = v(vdd)*v(clock_unit)
 rclk clock_source clk 1k
 bth threshold_source 0 v = 0.6*v(vdd)
-rth threshold_source vth 1k
+rth threshold_source vth 1meg
 btrim1 trim1_source 0 v = v(vdd)*floor(code/2)
 rtrim1 trim1_source trim1 10k
 btrim0 trim0_source 0 v = v(vdd)*(code-2*floor(code/2))
@@ -32,7 +32,7 @@ xprimary outp outn seed vss transformer
 vseed seed outn pwl(0 30u {data_us*1u} 30u {data_us*1u + 1n} 0)
 
 .control
-save v(vdd) v(data) v(ok) v(outp) v(outn) v(xdut.pk) v(xdut.ref) i(vdd) i(bth)
+save v(vdd) v(data) v(ok) v(outp) v(outn) v(xdut.pkp) v(xdut.pkn) v(xdut.ref) i(vdd) i(bth)
 echo "running the supply ramp"
 let stop = stop_us*1e-6
 tran 0.5n $&stop 0 0.5n
@@ -151,11 +151,12 @@ echo figures
 print idd_ramp_peak_ma ok_peak_v ok_glitches ok_high_ns ok_glitch_vdd_v ok_settled_vdd_v ok_settled_ns ok_rise_ns ok_fall_ns amplitude_v failed
 
 * Record for the datasheet picture
-linearize v(vdd) v(data) v(ok) v(xdut.pk) v(xdut.ref)
+linearize v(vdd) v(data) v(ok) v(xdut.pkp) v(xdut.pkn) v(xdut.ref)
 let vdd = v(vdd)
 let data = v(data)
 let ok = v(ok)
-let pk = v(xdut.pk)
+* PK is the lower of the two node peaks, which the comparator answers to
+let pk = (v(xdut.pkp) + v(xdut.pkn) - abs(v(xdut.pkp) - v(xdut.pkn)))/2
 let ref = v(xdut.ref)
 set wr_singlescale
 set wr_vecnames

@@ -13,7 +13,7 @@ vclk_unit clock_unit 0 pulse(0 1 5n 1n 1n 9n 20n)
 bclk clock_source 0 v=v(vdd)*v(clock_unit)
 rclk clock_source clk 1k
 eth threshold_source 0 vdd 0 0.6
-rth threshold_source vth 1k
+rth threshold_source vth 1meg
 etrim1 trim1_source 0 vdd 0 {floor(code/2)}
 rtrim1 trim1_source trim1 10k
 etrim0 trim0_source 0 vdd 0 {code-2*floor(code/2)}

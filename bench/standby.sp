@@ -11,7 +11,7 @@ rdata data_source data 1k
 vclk clock_source 0 pulse(0 {vdd} 5n 1n 1n 9n 20n)
 rclk clock_source clk 1k
 vth threshold_source 0 {0.6*vdd}
-rth threshold_source vth 1k
+rth threshold_source vth 1meg
 vtrim1 trim1_source 0 {vdd*floor(code/2)}
 rtrim1 trim1_source trim1 10k
 vtrim0 trim0_source 0 {vdd*(code-2*floor(code/2))}
