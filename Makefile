@@ -20,7 +20,7 @@ define stamp
 	  "$$(git diff --quiet HEAD -- . 2>/dev/null || echo ' with uncommitted changes')" > $(1)/run.txt
 endef
 
-.PHONY: all gmid layout plots startup supply tank detector comparator crossings mismatch sweeps sweep-tables datasheet-runs datasheet unit test clean
+.PHONY: all gmid layout implants plots startup supply tank detector comparator crossings mismatch sweeps sweep-tables datasheet-runs datasheet unit test clean
 
 all: gmid layout
 
@@ -36,6 +36,10 @@ layout: build/gds/sablo_core.gds
 build/gds/sablo_core.gds: layout/sablo_layout.py
 	$(PYTHON) layout/sablo_layout.py
 
+# Thick-oxide and N-tip implants of every drawn gate
+implants: layout
+	$(PYTHON) layout/check_implants.py
+
 # Pictures of the drawn cells for the documents
 plots: layout
 	$(KLAYOUT_PYTHON) layout/plot_layout.py
@@ -45,8 +49,12 @@ startup:
 	$(SIGNOFF) sim signoff/sablo.toml startup --corner tt
 
 # Start-up and keying with VDD through a 1 nH, 0.5 ohm package
-supply:
-	$(SIGNOFF) sim signoff/sablo.toml startup keying --corner slow,fast --at temp=-40,105 $(PACKAGE) --samples 0
+SUPPLY = $(SIGNOFF) sim signoff/sablo.toml startup keying --corner slow,fast --at temp=-40,105 $(PACKAGE) --samples 0 -j 4 --out build/studies/supply
+
+supply: layout
+	@mkdir -p build/studies
+	$(SUPPLY) | tee build/studies/supply.log
+	$(call stamp,build/studies/supply,$(SUPPLY))
 
 # Tank codes at the slow corner, both supply ends
 tank:
@@ -127,7 +135,7 @@ unit:
 	$(PYTHON) -m pytest -v tests
 
 # Unit tests, then every sign-off configuration in full
-test: all unit
+test: all implants unit
 	@set -e; for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  echo "signoff run $$config"; \

@@ -31,6 +31,7 @@ VIAS = {"li": "mcon", "met1": "via1", "met2": "via2", "met3": "via3"}
 IMPLANTS = {"n": "nsdm", "p": "psdm"}
 
 IMPLANT = 0.125
+TIP_IMPLANT = 0.185
 WELL = 0.33
 FINGER_LENGTH = 0.5
 HEAD = 2.08
@@ -133,6 +134,13 @@ def mos_row(cell, kind, x0, edge, sign, width, fingers, strip=0.29, metal=0.32, 
     return strips, centres, metals, y
 
 
+def tip_implant(cell, x0, y0, x1, y1):
+    """Draw the HV N-tip implant over 5 V NMOS diffusion as Magic generates it on GDS output."""
+    x0, x1 = sorted((x0, x1))
+    y0, y1 = sorted((y0, y1))
+    return rect(cell, "hvntm", x0 - TIP_IMPLANT, y0 - TIP_IMPLANT, x1 + TIP_IMPLANT, y1 + TIP_IMPLANT)
+
+
 def resistor_implant(cell, x0, y0, x1, y1):
     x0, x1 = sorted((x0, x1))
     rect(cell, "rpm", x0 - 0.46, y0 - 0.2, x1 + 0.46, y1 + 0.2)
@@ -190,11 +198,13 @@ def mim(cell, x0, y0, side):
 # Row heights are local, measured from the diffusion edge on the gate-contact side into the diffusion.
 CORE_STRIP = 0.34
 CORE_WIDTH = 5.0
+# NMOS strips carry 1.0 mA on average at ff, 5.25 V, -40 C (doc/current_density.rst)
+CORE_STRIP_METAL = {"n": 0.68, "p": 0.32}
 ROW_GAP = 2.55
 NEAR_BUS = (-1.3, -0.7)
 FAR_BUS = (-2.3, -1.7)
-INNER_BAND = (0.35, 2.25)
-OUTER_BAND = (2.75, 4.65)
+INNER_BAND = (0.2, 2.4)
+OUTER_BAND = (2.6, 4.8)
 TAP_OFFSET = (0.5, 1.0)
 SOURCE_BUS = (0.25, 2.45)
 RING_SPACE = 0.6
@@ -202,11 +212,15 @@ RING_TAP = 0.5
 TRUNK = 2.5
 RING_GAP = 2.0
 BALLAST_WIDTH = 5.73
-BALLAST_LENGTH = 1.5
-BALLAST_GAP = 2.4
+BALLAST_LENGTH = 4.29
+# Four resistors a side spread the ballast's 4 mW at ff, 5.25 V (doc/current_density.rst)
+BALLAST_PIECES = 4
+BALLAST_SPACE = 1.0
+BALLAST_GAP = 3.4
 BALLAST_CLEARANCE = 0.9
-DRAIN_TRACK = (1.4, 2.8)
-OUT_TRACK = (0.2, 1.0)
+DRAIN_TRACK = (1.75, 4.75)
+OUT_TRACK = (0.15, 1.45)
+GATE_PAD = 0.2
 
 # Pair patterns of the upper rows, A for xmn1 or xmp1 and B for xmn2 or xmp2
 # The lower rows are the upper rows with A and B exchanged, so the cell is its own mirror image
@@ -226,7 +240,10 @@ def draw_pair_rows(cell, x0, kind, pairs):
 
     for sign, pattern in ((1, pairs), (-1, pairs.translate(str.maketrans("AB", "BA")))):
         strips, centres, _, y = mos_row(cell, kind, x0, sign * ROW_GAP, sign, CORE_WIDTH, fingers,
-                                        strip=CORE_STRIP, pads=True)
+                                        strip=CORE_STRIP, metal=CORE_STRIP_METAL[kind], pads=True)
+        half = CORE_STRIP_METAL[kind] / 2
+        if kind == "n":
+            tip_implant(cell, x0, y(0), x0 + row_width(fingers, CORE_STRIP), y(CORE_WIDTH))
 
         # Place the buses of this row, mirrored with the nets exchanged below the axis
         if sign > 0:
@@ -240,9 +257,9 @@ def draw_pair_rows(cell, x0, kind, pairs):
         for index, x in enumerate(strips):
             if index % 2 == 0 and 2 <= index <= 2 * len(pattern):
                 band = bands[drain_nets[pattern[(index - 2) // 2]]]
-                cut_array(cell, "via1", x - 0.16, y(band[0]), x + 0.16, y(band[1]))
+                cut_array(cell, "via1", x - half, y(band[0]), x + half, y(band[1]))
             else:
-                rect(cell, "met1", x - 0.16, y(0.195), x + 0.16, y(CORE_WIDTH + SOURCE_BUS[0] + 0.1))
+                rect(cell, "met1", x - half, y(0.195), x + half, y(CORE_WIDTH + SOURCE_BUS[0] + 0.1))
 
         # Tie both dummy gates to their outer strips
         for finger, strip in ((centres[0], strips[0]), (centres[-1], strips[-1])):
@@ -298,17 +315,23 @@ def draw_core(cell):
         for band in (NEAR_BUS, FAR_BUS, INNER_BAND, OUTER_BAND):
             rect(cell, "met2", bus_left, sign * (ROW_GAP + band[0]), bus_right, sign * (ROW_GAP + band[1]))
 
-    # Place the ballast pairs above (drainp to OUTP) and, mirrored, below (drainn to OUTN)
+    # Place the ballast resistors above (drainp to OUTP) and, mirrored, below (drainn to OUTN)
+    # Half of each side's resistors sit either side of the gap that its OUT track climbs through.
     height = 2 * HEAD + BALLAST_LENGTH
+    pitch = BALLAST_WIDTH + BALLAST_SPACE
+    half = BALLAST_PIECES // 2
+    starts = [centre + BALLAST_GAP / 2 + index * pitch for index in range(half)]
+    starts = [2 * centre - x - BALLAST_WIDTH for x in reversed(starts)] + starts
     for sign, out_net in ((1, "OUTP"), (-1, "OUTN")):
         inner_heads, outer_heads = [], []
         y0 = ring_edge + BALLAST_CLEARANCE if sign > 0 else -ring_edge - BALLAST_CLEARANCE - height
-        for x0 in (centre - BALLAST_GAP / 2 - BALLAST_WIDTH, centre + BALLAST_GAP / 2):
-            lower, upper, _ = poly_resistor(cell, x0, y0, BALLAST_WIDTH, BALLAST_LENGTH)
+        for x0 in starts:
+            lower, upper, _ = poly_resistor(cell, x0, y0, BALLAST_WIDTH, BALLAST_LENGTH, implant=False)
             inner_heads.append(lower if sign > 0 else upper)
             outer_heads.append(upper if sign > 0 else lower)
-        inner_bar = (inner_heads[0][0], inner_heads[0][1], inner_heads[1][2], inner_heads[0][3])
-        outer_bar = (outer_heads[0][0], outer_heads[0][1], outer_heads[1][2], outer_heads[0][3])
+        resistor_implant(cell, starts[0], y0, starts[-1] + BALLAST_WIDTH, y0 + height)
+        inner_bar = (inner_heads[0][0], inner_heads[0][1], inner_heads[-1][2], inner_heads[0][3])
+        outer_bar = (outer_heads[0][0], outer_heads[0][1], outer_heads[-1][2], outer_heads[0][3])
         via_stack(cell, *inner_bar, "met1", "met2")
         via_stack(cell, *outer_bar, "met1", "met3")
         label(cell, "met3", out_net, centre, (outer_bar[1] + outer_bar[3]) / 2)
@@ -318,17 +341,23 @@ def draw_core(cell):
         out_x = (centre - sign * OUT_TRACK[0], centre - sign * OUT_TRACK[1])
         rect(cell, "met3", drain_x[0], -sign * (ROW_GAP + OUTER_BAND[1]), drain_x[1],
              inner_bar[3] if sign > 0 else inner_bar[1])
-        rect(cell, "met3", out_x[0], -sign * (ROW_GAP + NEAR_BUS[1]), out_x[1],
+        rect(cell, "met3", out_x[0], -sign * (ROW_GAP + NEAR_BUS[1] + GATE_PAD), out_x[1],
              outer_bar[3] if sign > 0 else outer_bar[1])
+
+        # Widen the gate buses under the OUT track so that each landing holds six cuts
+        gate_landings = [
+            (sign * (ROW_GAP + FAR_BUS[0] - GATE_PAD), sign * (ROW_GAP + FAR_BUS[1] + GATE_PAD)),
+            (-sign * (ROW_GAP + NEAR_BUS[0] - GATE_PAD), -sign * (ROW_GAP + NEAR_BUS[1] + GATE_PAD)),
+        ]
+        for ya, yb in gate_landings:
+            rect(cell, "met2", out_x[0], ya, out_x[1], yb)
 
         # Drop the tracks onto their buses
         landings = [
             (drain_x, sign * (ROW_GAP + INNER_BAND[0]), sign * (ROW_GAP + INNER_BAND[1])),
             (drain_x, -sign * (ROW_GAP + OUTER_BAND[0]), -sign * (ROW_GAP + OUTER_BAND[1])),
             (drain_x, inner_bar[1], inner_bar[3]),
-            (out_x, sign * (ROW_GAP + FAR_BUS[0]), sign * (ROW_GAP + FAR_BUS[1])),
-            (out_x, -sign * (ROW_GAP + NEAR_BUS[0]), -sign * (ROW_GAP + NEAR_BUS[1])),
-        ]
+        ] + [(out_x, ya, yb) for ya, yb in gate_landings]
         for (xa, xb), ya, yb in landings:
             cut_array(cell, "via2", xa, ya, xb, yb)
 
@@ -341,7 +370,7 @@ PULL_UP_WIDTH = 2.0
 SLOW_PIECES = 5
 SLOW_PIECE = 8.616
 SLOW_WIDTH = 0.35
-HEADER_STRIP_METAL = 0.40
+HEADER_STRIP_METAL = 0.50
 HEADER_TOP = 10.0
 VDD_BUS = (10.40, 13.00)
 NTAP_Y = (10.90, 11.31)
@@ -367,6 +396,7 @@ def draw_header(cell):
     # Draw the pull-down below and the pull-up above, drains first
     down_strips, down_fingers, down_metals, down_y = mos_row(
         cell, "n", driver_x, PULL_DOWN_TOP, -1, PULL_DOWN_WIDTH, 1, metal=HEADER_STRIP_METAL)
+    tip_implant(cell, driver_x, PULL_DOWN_TOP, driver_x + row_width(1, 0.29), PULL_DOWN_TOP - PULL_DOWN_WIDTH)
     up_strips, up_fingers, up_metals, up_y = mos_row(
         cell, "p", driver_x, HEADER_TOP - PULL_UP_WIDTH, 1, PULL_UP_WIDTH, 1, metal=HEADER_STRIP_METAL)
 
@@ -460,6 +490,8 @@ HOLD1_SIDE = 30.0
 UNIT1_PIECE = 50.01
 UNIT2_PIECE = 49.765
 TANK_STRIP_METAL = 0.26
+# Each lane carries the whole tank current, 41 mA rms at ss, 5.25 V (doc/current_density.rst)
+LANE_WIDTH = 6.0
 BIAS_WIDTH = 0.35
 
 
@@ -475,7 +507,7 @@ def trim_row(cell, bottom, switch, pull, width=10.0):
     strips, _, _, _ = mos_row(cell, "n", -switch_width / 2, top, -1, width, switch, metal=TANK_STRIP_METAL, pads=True)
     right, right_gates, _, _ = mos_row(cell, "n", switch_width / 2 + gap, top, -1, width, pull,
                                        metal=TANK_STRIP_METAL, pads=True)
-    rect(cell, "hvntm", x0 - 0.185, bottom - 0.185, x1 + 0.185, top + 0.185)
+    tip_implant(cell, x0, bottom, x1, top)
 
     # Join the gates of the row
     gate_bar = (top + 0.175, top + 0.465)
@@ -508,13 +540,14 @@ def draw_tank(cell):
     fixed, trim = FIXED_SIDE, TRIM_SIDE
     gap = 7.0
     edge = gap / 2 + fixed
-    lane0, lane1 = edge + 2.2, edge + 5.2
+    lane0, lane1 = edge + 2.2, edge + 2.2 + LANE_WIDTH
     trim0 = lane1 + 2.2
     inner_riser = trim0 + trim + 1.4
     outer_riser = inner_riser + 2.0
     floor = -edge - 3.4
-    run1 = (floor - 2.5, floor - 1.5)
-    run2 = (floor - 4.0, floor - 3.0)
+    # The 2x run carries 16% of the tank current and the 1x run half of that at code 3
+    run1 = (floor - 2.6, floor - 1.1)
+    run2 = (floor - 5.4, floor - 2.9)
     resistor_bottom = -edge + 2.1
     row1_bottom = floor - 15.0
     row2_bottom = row1_bottom - 12.2
@@ -563,10 +596,11 @@ def draw_tank(cell):
             rect(cell, "met3", side * (trim0 + trim), centre - 2.0, side * (riser + 1.0), centre + 2.0)
 
         # Run the inner nodes down to the switch rows
-        rect(cell, "met3", side * outer_riser, trim + 4.0, side * (outer_riser + 1.0), run2[0])
+        rect(cell, "met3", side * outer_riser, trim + 4.0, side * (outer_riser + 1.0), floor - 4.6)
         rect(cell, "met3", side * inner_riser, -trim, side * (inner_riser + 1.0), run1[0])
-        via_stack(cell, side * outer_riser, run2[0], side * (outer_riser + 1.0), run2[1], "met2", "met3")
-        via_stack(cell, side * inner_riser, run1[0], side * (inner_riser + 1.0), run1[1], "met2", "met3")
+        # Keep the 2x landing 1.34 um clear of the TRIM1 hold's MIM, and run it up beside the riser instead
+        via_stack(cell, side * (inner_riser + 1.4), floor - 4.6, side * (outer_riser + 2.0), floor - 0.3, "met2", "met3")
+        via_stack(cell, side * (inner_riser - 1.5), run1[0], side * (inner_riser + 1.0), run1[1], "met2", "met3")
 
         # Draw the bias resistors under the lane, the 1x unit inside the 2x
         # Every end sits at the bottom, the 2x inner node outermost and the tank node in the middle.
