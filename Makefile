@@ -111,11 +111,13 @@ sweeps: layout
 sweep-tables:
 	$(PYTHON) -m sablo.sweep_tables
 
-# Flag threshold, comparator noise and power-up for the datasheet
+# Flag threshold, comparator charge and noise, power-up and the shorted secondary for the datasheet
 DATASHEET_JOBS ?= 2
 DATASHEET_DETECTOR = $(SIGNOFF) sim $(STUDIES) detector --corner tt,slow,fast --at vdd=2.7,3.3,4.2,5.25 --at temp=-40,105 --samples 0 -j $(DATASHEET_JOBS) --out build/studies/datasheet_detector
 DATASHEET_NOISE = $(SIGNOFF) sim $(STUDIES) comparator_noise --corner tt,slow,fast --samples 0 -j $(DATASHEET_JOBS) --out build/studies/datasheet_noise
 DATASHEET_POWERUP = $(SIGNOFF) sim $(STUDIES) powerup --corner tt,slow,fast --at ramp_us=1,10 --samples 0 -j $(DATASHEET_JOBS) --out build/studies/datasheet_powerup
+DATASHEET_COMPARATOR = $(SIGNOFF) sim $(STUDIES) comparator --corner tt,slow,fast --samples 0 -j $(DATASHEET_JOBS) --out build/studies/datasheet_comparator
+DATASHEET_SECONDARY = $(SIGNOFF) sim $(STUDIES) link_fault --corner tt,slow,fast --at primary=2 --samples 0 -j $(DATASHEET_JOBS) --out build/studies/datasheet_secondary
 
 datasheet-runs: SHELL := /bin/bash
 datasheet-runs: layout
@@ -126,6 +128,10 @@ datasheet-runs: layout
 	$(call stamp,build/studies/datasheet_noise,$(DATASHEET_NOISE))
 	set -o pipefail; $(DATASHEET_POWERUP) 2>&1 | tee build/studies/datasheet_powerup.log
 	$(call stamp,build/studies/datasheet_powerup,$(DATASHEET_POWERUP))
+	set -o pipefail; $(DATASHEET_COMPARATOR) 2>&1 | tee build/studies/datasheet_comparator.log
+	$(call stamp,build/studies/datasheet_comparator,$(DATASHEET_COMPARATOR))
+	set -o pipefail; $(DATASHEET_SECONDARY) 2>&1 | tee build/studies/datasheet_secondary.log
+	$(call stamp,build/studies/datasheet_secondary,$(DATASHEET_SECONDARY))
 
 # Datasheet and the README results from the recorded runs, no simulation
 datasheet:

@@ -34,7 +34,7 @@ Crowbar and half-level latch in the comparator buffers
    Static inverter buffers drew 5.6 to 12.7 fF a cycle of crowbar current. A dynamic buffer with its pull-down to VSS was discharged by the losing output's overshoot (about 1.1 V at ff, 105 C) and left the latch at a mid level, at up to 200 fF a cycle. Each buffer pull-down now returns to the other output, an equalizing switch joins the outputs during reset, and the clocked precharge device sits next to the buffer node. The equalizing switch has since given way to clears to VSS, which the entry on decisions with both inputs low explains.
 
 Comparator input offset
-   The minimum-size input pair (0.5/0.5 um) has 38 to 40 mV sigma of offset over 30 fixed-seed mismatch samples with the detector's loads (``offset`` bench, schematic, tt, slow and fast). Without mismatch the offset is under 0.5 mV, so it has no systematic part, and the -12 mV mean of the 30 samples lies within 1.7 standard errors of zero. With the outputs cleared to VSS the sigma is 36.9 to 38.4 mV and the mean -11.4 to -11.9 mV (``offset`` bench, commit 7357401). It was kept because the idle detector margin is at least 0.28 V at 2.7 V and the flag threshold sits well under the smallest allowed amplitude. About 12 times the gate area would be needed for 10 mV sigma, at a cost in kickback and switched charge.
+   The minimum-size input pair (0.5/0.5 um) had 38 to 40 mV sigma of offset over 30 fixed-seed mismatch samples with the detector's loads (``offset`` bench, schematic, tt, slow and fast). Without mismatch the offset is under 0.5 mV, so it has no systematic part, and the -12 mV mean of the 30 samples lies within 1.7 standard errors of zero. With the outputs cleared to VSS the sigma is 36.9 to 38.4 mV and the mean -11.4 to -11.9 mV (``offset`` bench, commit 7357401). It was kept because the idle detector margin is at least 0.28 V at 2.7 V and the flag threshold sits well under the smallest allowed amplitude. About 12 times the gate area would be needed for 10 mV sigma, at a cost in kickback and switched charge. Since each side of the pair is two devices (one for each tank node's peak on the PK side, and two on REF to match), the sigma is 22.9 to 23.4 mV and the mean -5.6 to -8.2 mV over the same 30 samples (``offset`` bench with the former 0.41 pF loads, comparator of commit c81f82e).
 
 Comparator decisions with both inputs low
    At 2.7 V, slow, -40 C, REF sat at 0.62 V and PK at 0 V while the carrier was off. With the outputs equalized during reset, 3 of 30 keying mismatch samples raised OK in that state, and 12 of 30 comparator-only samples decided high at least once with REF at 0.6 V and PK swept up from 0 V (``low_input`` bench). The equalized outputs settled at 0.83 V, near the NMOS threshold, and the inner drains, which are not reset, discharged through the xup pair until it reached its own threshold. Each evaluation therefore began with both cross pairs at threshold, and they regenerated on the mismatch of the xup pair before the input pair had built a drain differential. Both outputs are now cleared to VSS during reset by two minimum NMOS switches on clkb. The NMOS pair then starts off, and the xup pair turns on as the drains rise above the held outputs, so the input pair's current sets the output differential while the common mode climbs to the NMOS threshold. No low-input sample decides wrongly now (``signoff sim signoff/studies/sablo_studies.toml low_input --corner slow --samples 30``, schematic, commit 7357401). With the detector's two-replica reference, REF sits at 0.60 V there, and the ``low_input`` bench, now with REF behind the reference's 2.7 Mohm, again decides every one of 30 samples right (commit 59358c2). The 30-sample keying study at slow and fast then ran to its end on these cells, with no error in any of the 60 samples, including slow samples 12, 24 and 29, which failed before (*Verification beyond sign-off*, section *Comparator and detector changes*). The attempts:
@@ -55,12 +55,23 @@ Comparator charge of the output clears
    3. Keeping the equalizer beside the clears switched 18.36 fF (attempt 5 of the entry above).
 
 Comparator nodes beyond the rails
-   At 5.25 V the precharged comparator nodes overshoot VDD and the StrongARM outputs undershoot VSS on the clock edges, because the 1 ns clock edge couples through the gate overlap of the clocked devices into nodes that nothing holds at that moment. The row ``comparator_gate_stress`` keeps the case, and it is open. The attempts so far:
+   At 5.25 V the precharged comparator nodes overshoot VDD and the StrongARM outputs undershoot VSS on the clock edges, because the 1 ns clock edge couples through the gate overlap of the clocked devices into nodes that nothing holds at that moment. The row ``comparator_gate_stress`` keeps the case. The first four attempts left it open:
 
    1. Moving the clocked precharge device next to its node brought set_n from 5.67 to 5.66 V (before the comparator had estimated wiring).
    2. Adding the estimated wiring (0.5 fF on each inner node, 1 fF on OK) damped every node, and the worst excursion fell from 5.69 to 5.65 V (slow, 105 C). It raised the steady switched charge at the fast corner from 13.3 to 15.6 fF a cycle and the keyed-off current from 3.84 to 4.47 uA.
    3. A clock inverter of L 0.5 um in place of 2 um held clkb at the rail, but the worst node moved to out_pk and set_n at 5.61 V and the crowbar raised the steady charge to 18 to 22 fF a cycle. It was taken back.
    4. Clearing the outputs to VSS, which mended the low-input decisions, brought the worst figure from 5.75 to 5.61 V (slow, 105 C). The worst devices are now xlatch_set, xlatch_reset and xclear_pk (``signoff sim signoff/sablo.toml comparator --corner tt,slow,fast``, commit 7357401, and again at commit 59358c2 with REF through 2.7 Mohm, 5.56 to 5.61 V).
+
+   The device rating outranks the plan's switched-charge budget and the stretch row ``idd_disabled``, so the later attempts were free to spend charge. Probes of copies of the sign-off decks showed three sources. clkb reached 5.61 V through the L 2 um clock PMOS. The precharged set_n and reset_n reached 5.60 V, about 0.2 V from the precharge device's channel charge at turn-off and 0.13 V from the outputs' common-mode rise, while the pull-down gates on the outputs sat 0.1 V under VSS. The latch nodes ok_hold and ok_n reached 5.58 V when the latch flipped, coupled from the node that rose. The attempts, at 5.25 V, worst of fast and slow at 105 C, on the split input pair with the former 0.41 pF loads:
+
+   5. A clock PMOS of L 0.5 um alone held clkb at 5.33 V, and set_n still reached 5.596 V. The charge rose by 1.15 fF a cycle.
+   6. The precharge gates on a second clock inverter switched 26.0 fF a cycle, and set_n still reached 5.59 V.
+   7. NMOS shields with their gates on VDD between set_n or reset_n and the pull-downs, and PMOS guards with their gates on VSS between the latch pull-ups and the latch nodes, gave 5.425 V on the latch nodes. With 4.5 fF on each latch node the figure was 5.39 V, but at slow, 2.7 V, -40 C the latch never flipped (23 wrong decisions).
+   8. The hold NMOS at L 8 um in place of the capacitors let ok_n rise to 5.64 V.
+   9. Pull-ups and guards of W 0.84 um with 4.5 fF and the hold NMOS at L 3 um gave 5.45 V, with a clock-to-flag delay of 9.9 ns at slow, 2.7 V. With 12.5 fF it gave 5.39 V and 12.2 ns.
+   10. The same with the hold and keep NMOS at L 2 um and 4.5 fF gave 5.357 to 5.390 V at tt, slow and fast, -40, 27 and 105 C, with every decision right and a delay of 10.2 ns at slow, 2.7 V. This was kept.
+
+   The shields keep set_low and reset_low at least one threshold under VDD, so the overshoot of a precharged node never faces an output under VSS across one oxide. The guards keep the pull-ups' drains at least one threshold over VSS, so the same overshoot never faces a latch node at VSS. The capacitors on the latch nodes switch only when OK changes, so they add no charge while the decision holds. The short clock PMOS and the new devices raise the steady charge at the fast corner from 17.9 to 20.85 fF a cycle (comparator bench, schematic, with the former 0.41 pF loads), and the keyed-off current goes over the stretch limit (entry *Keyed-off current over the stretch limit*). Attempts 5 to 9 ran on copies of the comparator that were not kept. Side trials of a clock PMOS of L 1 um (clkb at 5.42 V), a clock NMOS of L 1 um (outputs at -0.15 V) and a tail limit of L 6 um (3 wrong decisions at slow, 2.7 V) were not kept either.
 
 Measurement of a differential voltage inside ``.meas``
    ngspice does not accept ``v(outp,outn)`` as a ``.meas`` vector in a control block, and every measure on it failed. The benches form ``vdiff`` with ``let`` and measure that.
@@ -107,3 +118,31 @@ Trim range under the capacitor spread
 
 Model frequency from a singular operating point
    The model's AC run of the tank with the biased core fed the common mode through two 100 uH chokes, which with the transformer primary close a loop of inductors at DC. Its operating point was singular, so ngspice fell back to a transient operating point, which took about 4 minutes a run and left the core off its balanced point: at tt, 27 C the model gave 304.85 MHz against 299.92 MHz on the transistors, and the model frequency stepped unevenly with the trim code (from +0.3 to -8.7 MHz a step). Each choke now has 1 ohm in series, which opens the loop at DC and leaves the tank alone with the same resonance and loss. The model now gives 299.52 MHz at tt, 27 C (error 0.13%), with the same amplitude, and a model run takes under a minute (``signoff sim signoff/sablo.toml model --corner tt``, extracted core, header and tank, on the changes committed as bcec441).
+
+Flag high with an open primary
+   With the transformer primary open (1 Gohm in its place), tt, 3.3 V, the core latched with OUTP at 2.86 V and OUTN at 0.36 V. PK, charged by both tank diodes, followed the high node to 1.76 V against REF at 1.03 V, so OK stayed high over the whole DATA-high bit while nothing crossed the barrier. The ``link_fault`` bench gives ``ok_high_max_v`` of 3.30 V on the cells of commit 6f6c44f. Each node now charges its own hold (PKP, PKN), and the comparator's PK side is two input devices in parallel, one on each hold, so the lower peak sets the branch current. A latched core leaves one hold at VSS, and OK stays low. Coupling capacitors in front of the diodes were not used, because they pass the 1.2 to 2.5 V common-mode step of every keying edge as if it were carrier.
+
+   Each diode now carries the pulse current that two shared before, so the split alone raised the smallest amplitude that raises the flag from 1.45 to 1.65 V at tt, 5.25 V, 105 C (detector bench, the first cut with VTH through 1 kohm). The attempts, with the reference of the next entry:
+
+   1. 0.4 pF holds, taps at 10%, the VTH follower of W 0.5 um and a mirror of 3: 1.655 V at tt, 5.25 V, 105 C.
+   2. Holds of 0.6 pF: 1.624 to 1.657 V at 5.25 V, 105 C, 15 mV better.
+   3. The follower at W 2 um and taps at 16%: 1.364 to 1.457 V at 5.25 V, but the idle margin at fs, -40 C, 2.7 V fell to 0.258 V, because the copy diode starved.
+   4. A mirror of 4 with 0.4 pF holds: the fs margin came back to 0.271 V, but slow, 5.25 V, 105 C rose to 1.524 V.
+   5. A mirror of 4 with 0.6 pF holds and diodes of W 32 um, which keep the density of the shared pair: 0.930 to 1.499 V at the sign-off corners, 1.236 and 1.487 V at sf and 1.189 and 1.414 V at fs, 5.25 V, and an idle margin of at least 0.271 V at 2.7 V (detector bench, schematic detector and comparator with extracted core and header, on the cells of commit 620cd9a). This was kept.
+
+   With the primary open or shorted, OK stays under 0.4 mV at tt, slow and fast, -40 and 105 C (``link_fault`` bench, same cells). The 120 ns droop of the larger holds lengthens the flag fall from 122 to 157 ns at slow, -40 C (keying bench, same cells).
+
+Reference loading VTH
+   The replica diodes drew 0.09 to 0.45 uA from VTH. Fed through 1.26 Mohm (a 0.6 VDD divider of a few microamperes) at ff, 105 C, the idle margin fell from 0.50 to 0.12 V and the flag fired at 0.45 V of amplitude, while a divider stiff enough for the benches' 1 kohm would draw 1.26 mA that no figure counted. An NMOS follower with its gate on VTH now makes the NMOS half from VDD. Its drain current is mirrored four times into VCOPY and returned through an NMOS diode that shares the follower's source, so VCOPY copies VTH within about 0.1 V and feeds the PMOS replica from VDD. A native NMOS follower feeding the PMOS diode was tried first, on operating points only. It lost about half of the PMOS half's tracking of the N to P skew, and its own drop added 0.3 to 0.5 V, so it was not kept. A PMOS follower on VTH gives VTH plus its drop, the wrong sign for that tracking. VTH now draws under 1 pA, every bench feeds it through 1 Mohm, and the reference draws 0.10 to 0.47 uA from VDD.
+
+Keyed-off current over the stretch limit
+   The comparator changes that keep every oxide within 5.5 V raise its switched charge, and the reference now draws from VDD. The keyed-off current at fast, 5.25 V, 105 C is 5.88 uA against the stretch limit of 5 uA (standby bench, on the cells of commit 620cd9a). The rating and a VTH that drives gates only come first, so the stretch row is printed as it stands and listed in ``signoff/pending``.
+
+Core and header without the HV N-tip implant
+   Read with gdstk, the GDS of ``sablo_core`` had 70 um2 and ``sablo_header`` 2 um2 of 5 V NMOS gate outside hvntm (125/20), while the tank's trim rows had it. Magic generates hvntm when it writes a GDS and ignores it when it reads one, so DRC and LVS passed a layout that could not be made as drawn. hvntm is now drawn 0.185 um around every 5 V NMOS diffusion, kept off p+ diffusion, as Magic draws it. ``layout/check_implants.py`` (``make implants``, run by ``make test``) reads each drawn GDS and fails on a gate outside hvi or an NMOS gate outside hvntm.
+
+Straps under their currents
+   At ff, 5.25 V, -40 C the core draws 12.3 mA and each NMOS of the pair 6.1 mA on average. Its drain strips were 0.32 um of metal1 with five via1 cuts, against 1.60 mA/um, the PDK's 2.8 mA/um derated to 105 C. The 3 um metal4 tank lanes carried 41 mA rms at ss, -40 C against 8.49 mA/um. The strips, drain bands, drain track, header strips and lanes were widened from the currents that the start-up bench now prints (*Current density of the drawn cells*). The first sizing estimated the gate and trim-unit currents at 2.5 and 6.6 mA rms and drew 2 via2 cuts on each gate landing, and 4 cuts and 1.0 um of metal2 on the 2x trim run. The printed currents, 1.56 and 3.61 mA rms, still exceed those, so each gate bus is 1.0 um wide under a landing of 6 cuts, and the 2x riser lands on 60 cuts beside it, 1.34 um from the TRIM1 hold's capacitor plate, since a first pad failed that spacing rule in DRC. The 2x and 1x runs are 2.5 and 1.5 um wide.
+
+Ballast estimated 60 K above the die
+   Each ballast side dissipates about 4 mW at 5.25 V, fast (7.7 mA rms), which two 5.73 by 1.5 um pieces took in 17 um2 of poly, an estimated 60 K over the die through the field oxide. Each side is now four pieces of 5.73 by 4.29 um in parallel, 98 um2 in all, at the same 79 ohm, because one piece of 5.73 um width is 72.8 ohm of heads and 56.6 ohm a micron of body at tt. The estimated rise is 12 K. The amplitude is 3.053 V at tt and 2.244 V at slow, 105 C, and the peak abs(Vgs) 5.265 V at fast, -40 C (start-up bench on the extracted cells of commit 0d76931), against 3.06, 2.25 and 5.26 V before.

@@ -112,3 +112,43 @@ The first circuit was reviewed after it met every row on the schematic, by readi
      - low
      - The detector bench finds the trip point with the header and core in the same deck and centres the carrier there. The comparator bench loads PK and REF with the detector's hold capacitors and droop resistors. No bench names the kit, since the sign-off command supplies the models.
      - ``make detector`` and ``make comparator``, recorded in ``doc/verification.rst``.
+
+Review of the drawn core
+------------------------
+
+The circuit with its core, header and tank drawn and extracted was reviewed after it met every row of the specification, by reading its cells, layout script, benches, model and documents, by short runs of copies of its decks at one corner, and by reading the GDS. Each case below was mended without easing a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - ``comparator`` at every corner, 5.25 V. ``xlatch_set``, ``xlatch_reset`` and ``xclear_pk`` saw 5.56 to 5.61 V across their gate oxide, because the clock edge and the latch flips couple the precharged and latch nodes over VDD and the outputs under VSS.
+     - high
+     - A short clock PMOS holds clkb at the rail. NMOS shields with their gates on VDD keep the precharged nodes' overshoot off the pull-downs, PMOS guards with their gates on VSS keep it off the latch nodes, and 4.5 fF loads each latch node. The switched charge and the stretch row ``idd_disabled`` give way, and are printed as they stand.
+     - Own row ``comparator_gate_stress`` at tt, slow and fast, -40, 27 and 105 C, 5.25 V. ``comparator_charge`` and ``idd_disabled_stretch`` in ``signoff/pending``.
+   * - D2
+     - Open transformer primary, tt, 3.3 V. The core latched with OUTP at 2.86 V and OUTN at 0.36 V, PK followed the high node, and OK stayed high over the whole DATA-high bit with no carrier.
+     - high
+     - Each tank node charges its own hold through its own diode, sized for the pulse current it then carries alone, and the comparator's PK side is one input device on each hold, so the lower peak decides. No coupling capacitor feeds the diodes, because it would pass the common-mode step of every keying edge.
+     - Own row ``flag_link_fault`` (``link_fault`` bench, primary open and shorted, -40 and 105 C, every corner). Own row ``comparator_decisions``, with one input at VSS and the other high. The shorted secondary, which OK cannot see, is a datasheet run (``make datasheet-runs``).
+   * - D3
+     - VTH through 1.26 Mohm at ff, 105 C. The replicas drew 0.09 to 0.45 uA from VTH, so the idle margin fell from 0.50 to 0.12 V and the flag fired at 0.45 V of amplitude.
+     - high
+     - An NMOS follower on VTH, fed from VDD, makes the NMOS half of REF, and a mirror copies VTH onto a node that feeds the PMOS half from VDD, so VTH drives gates only. Every bench feeds VTH through 1 Mohm, and the pin tables give that source resistance.
+     - Own rows ``vth_current``, ``detector_idle_margin`` and ``flag_threshold`` at every corner. ``make crossings`` runs the detector at sf and fs.
+   * - D4
+     - GDS of ``sablo_core`` and ``sablo_header``. No HV N-tip implant over 70 um2 and 2 um2 of 5 V NMOS gate, which DRC and LVS cannot see, because Magic makes hvntm when it writes a GDS and ignores it when it reads one.
+     - high
+     - hvntm is drawn around every 5 V NMOS as Magic draws it.
+     - ``make implants`` (``layout/check_implants.py``, run by ``make test``) on every drawn cell, with unit tests on cells drawn with and without the markers. ``implant_check`` in ``signoff/pending``, whose reason starts with 'tool:'.
+   * - D5
+     - Currents at ff, 5.25 V. The NMOS drain strips ran about 1.75 mA/um of metal1 against 2.8 mA/um at 90 C before derating, the tank lanes 12.6 to 13.7 mA/um against 14.9 mA/um rms, and each ballast burned 4 mW in 17 um2 of poly. Nothing stated or checked it.
+     - medium
+     - The start-up bench prints the average, rms and peak current of each core, header, ballast and tank path. Every strap, via array and lane is sized from them against the PDK's figures derated to 105 C by Black's equation, each via array held to its average figure on the rms current. The ballast is spread over four pieces a side.
+     - *Current density of the drawn cells*, from the start-up runs at 5.25 V, -40 and 105 C at fast and slow. Own rows ``current_*`` and ``ballast_power_*`` at 5.25 V, -40, 27 and 105 C, every corner.

@@ -29,6 +29,9 @@ DETECTOR_RUN = "build/studies/datasheet_detector"
 NOISE_RUN = "build/studies/datasheet_noise"
 POWERUP_RUN = "build/studies/datasheet_powerup"
 OFFSET_RUN = "build/studies/mismatch_offset"
+COMPARATOR_RUN = "build/studies/datasheet_comparator"
+SECONDARY_RUN = "build/studies/datasheet_secondary"
+SUPPLY_RUN = "build/studies/supply"
 
 DRAWN_CELLS = ("sablo_core", "sablo_header", "sablo_tank")
 CELL_ORDER = DRAWN_CELLS + ("sablo_detector", "sablo_comparator")
@@ -44,17 +47,6 @@ PICTURE_DPI = 100
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 NOMINAL_CODE = 2
-
-# Quote these runs from the document that records them, since their targets
-# write no stamped run folder. The offset is read from its run folder instead
-# where that folder exists.
-PACKAGE_RUN = "``make supply``, schematic, on 2026-12-25 at commit 6b8d92d"
-OFFSET_QUOTE = (
-    "Over 30 fixed-seed mismatch samples its offset has a sigma of 37.7 to 40.4 mV at tt, slow "
-    "and fast, with means of -11.9, -13.3 and -10.8 mV (``make mismatch``, comparator schematic "
-    "with the detector's loads, on 2026-12-25 at commit 6b8d92d, recorded in *Verification beyond "
-    "sign-off*, section *Mismatch*)."
-)
 
 LABELS = {
     "amplitude_typical": "Differential peak amplitude",
@@ -75,6 +67,12 @@ LABELS = {
     "tank_node_low": "Lowest tank node, on and off edges",
     "tank_node_low_keying": "Lowest tank node over every keying edge",
     "flag_threshold": "Smallest differential amplitude that raises the flag",
+    "comparator_decisions": "Wrong comparator decisions, one input at VSS or both below REF",
+    "detector_idle_margin": "REF less the lower idle PK, core at its trip point",
+    "vth_current": "Current drawn from VTH through 1 Mohm",
+    "flag_link_fault": "Highest OK over a DATA-high bit, primary open or shorted",
+    "ballast_power_p": "Power in the OUTP ballast",
+    "ballast_power_n": "Power in the OUTN ballast",
     "pair_gm": "gm_n + gm_p at the trip point",
     "header_drop": "VDD less VCORE under the oscillating core current",
     "header_on": "DATA edge to VCORE 90% settled",
@@ -339,6 +337,9 @@ RUN_NAMES = {
     NOISE_RUN: "comparator noise",
     POWERUP_RUN: "power-up",
     OFFSET_RUN: "offset",
+    COMPARATOR_RUN: "comparator",
+    SECONDARY_RUN: "shorted secondary",
+    SUPPLY_RUN: "supply through a package",
 }
 
 
@@ -739,9 +740,13 @@ def summarize(root, config, run, values, statuses, folder, pending, target):
                 f"run `make {target}` again"
             )
         met = row_met(row, statuses, folder)
-        key = f"{Path(config.path).stem}:spec:{row.name}"
+        # A missed stretch row gates nothing, so it is listed under a key of the project's own
+        keys = [f"{Path(config.path).stem}:spec:{row.name}"]
+        if row.stretch:
+            keys.append(f"{row.name}_stretch")
+        listed = [key for key in keys if key in pending]
         summaries.append(Summary(row, config, own, met, source(root, config, row, run),
-                                 key if key in pending else None))
+                                 listed[0] if listed else None))
     return summaries
 
 
@@ -758,6 +763,8 @@ def met_text(summary, rst=True):
     if summary.met:
         return "met (stretch)" if summary.row.stretch else "met"
     text = "**not met**"
+    if summary.row.stretch:
+        text += " (stretch, gates nothing)"
     if summary.pending:
         return f"{text}, pending as {mark}{summary.pending}{mark}"
     return f"{text}, and not in {mark}{PENDING}{mark}"
@@ -952,8 +959,15 @@ class Inputs:
     noise_run: Run
     powerup: dict
     powerup_run: Run
-    offset: dict | None
-    offset_run: Run | None
+    offset: dict
+    offset_run: Run
+    comparator: dict
+    comparator_run: Run
+    secondary: dict
+    secondary_run: Run
+    supply: dict
+    supply_missed: list
+    supply_run: Run
     startup_record: dict
     startup_folder: str
     keying_record: dict
@@ -1036,12 +1050,21 @@ def gather(root):
                          ["ok_peak_v", "ok_glitches", "ok_high_ns", "ok_glitch_vdd_v",
                           "ok_settled_vdd_v", "ok_settled_ns", "ok_rise_ns", "ok_fall_ns",
                           "amplitude_v", "idd_ramp_peak_ma", "failed"])
-    offset, offset_run = None, None
-    if (root / OFFSET_RUN).is_dir():
-        offset = read_study(root, OFFSET_RUN, "offset", "mismatch", study_corners, ["offset_mv"])
-        offset_run = read_run(root, OFFSET_RUN, "mismatch")
-    else:
-        progress(f"{OFFSET_RUN} is absent, so the offset is quoted from the verification document")
+    offset = read_study(root, OFFSET_RUN, "offset", "mismatch", study_corners, ["offset_mv"])
+    comparator = read_study(root, COMPARATOR_RUN, "comparator", "datasheet-runs", study_corners,
+                            ["charge_steady_ff", "charge_toggle_ff", "clk_charge_ff", "idd_ua",
+                             "delay_ns", "gate_stress_v", "errors"])
+    secondary = read_study(root, SECONDARY_RUN, "link_fault", "datasheet-runs", study_corners,
+                           ["frequency_mhz", "amplitude_v", "ok_high_max_v"])
+
+    # Supply through a package
+    supply = {}
+    for bench, names in (("startup", ["idd_peak_ma", "idd_start_ma", "vdd_droop_mv"]),
+                         ("keying", ["vdd_droop_mv", "errors", "amplitude_v"])):
+        supply[bench] = read_study(root, SUPPLY_RUN, bench, "supply", corners, names)
+    supply_statuses = read_statuses(root, SUPPLY_RUN, "supply")
+    supply_missed = sorted(about for about, status in supply_statuses.items()
+                           if status.startswith("missed"))
 
     # Records for the pictures
     startup_folder = f"{SIGNOFF_RUN}/spec/startup/tt"
@@ -1063,7 +1086,10 @@ def gather(root):
         detector=detector, detector_run=read_run(root, DETECTOR_RUN, "datasheet-runs"),
         noise=noise, noise_run=read_run(root, NOISE_RUN, "datasheet-runs"),
         powerup=powerup, powerup_run=read_run(root, POWERUP_RUN, "datasheet-runs"),
-        offset=offset, offset_run=offset_run,
+        offset=offset, offset_run=read_run(root, OFFSET_RUN, "mismatch"),
+        comparator=comparator, comparator_run=read_run(root, COMPARATOR_RUN, "datasheet-runs"),
+        secondary=secondary, secondary_run=read_run(root, SECONDARY_RUN, "datasheet-runs"),
+        supply=supply, supply_missed=supply_missed, supply_run=read_run(root, SUPPLY_RUN, "supply"),
         startup_record=startup_record, startup_folder=startup_folder,
         keying_record=keying_record, keying_folder=keying_folder,
         powerup_record=powerup_record, powerup_folder=powerup_folder,
@@ -1083,7 +1109,9 @@ def first_powerup_folder(root, powerup):
     raise missing(f"{POWERUP_RUN}/spec/powerup/tt*", "datasheet-runs")
 
 
-def overview():
+def overview(inputs):
+    clock_charge = max(figures["clk_charge_ff"] for figures in inputs.comparator.values())
+    vth = summary_of(inputs.signoff_summaries, "vth_current")
     lines = heading("Function", "-")
     lines += paragraph(
         "SABLO is the carrier oscillator of an isolated ECG acquisition chip, in SKY130 on 5 V "
@@ -1105,8 +1133,11 @@ def overview():
             ["VDD, VSS", "supply", "2.7 to 5.25 V, -40 to 105 C", "one supply for every block"],
             ["DATA", "input", "VDD logic, high turns the carrier on",
              "from VDD through 1 kohm, 1 ns edges, 2 Mb/s"],
-            ["CLK", "input", "VDD logic, 50 MHz", "from VDD through 1 kohm, 1 ns edges"],
-            ["VTH", "input", "0.6 VDD", "through 1 kohm"],
+            ["CLK", "input", f"VDD logic, 50 MHz, at most {clock_charge:.1f} fF x VDD drawn a "
+             f"cycle ({inputs.comparator_run.ref()})", "from VDD through 1 kohm, 1 ns edges"],
+            ["VTH", "input", "0.6 VDD from any source up to 1 Mohm, drives gates only, at most "
+             f"{with_unit(vth.greatest().value, vth.row.unit)} drawn (row ``vth_current``)",
+             "through 1 Mohm"],
             ["TRIM1, TRIM0", "input", "static VDD logic, code 0 to 3, code 2 nominal",
              "through 10 kohm"],
             ["OUTP, OUTN", "analog", "0 to VCORE", "transformer primary, 45 nH with a Q of 10"],
@@ -1154,8 +1185,12 @@ def section_specification(inputs):
     lines += paragraph(
         "Every row is simulated at the sign-off corners below, and a row that asks for every "
         "corner also runs at both ends of the temperature range. Typical is the tt value, at "
-        "27 C and code 2 where a row has several, and the minimum and maximum run over every "
-        "corner, temperature and sample of the row. A row that is not met stands in "
+        "27 C and code 2 where a row has several, and the minimum and maximum run over the three "
+        "sign-off corners at the temperatures, supplies and samples of the row only. The "
+        "crossings of the ranges (sf and fs, passives against transistors, supply against "
+        "process) reach further, for example a flag fall of 134.9 ns and a tank node of "
+        "-0.143 V on the cells before the flag-path changes, and are recorded in *Verification "
+        "beyond sign-off*, section *Crossings of the ranges*. A row that is not met stands in "
         "``signoff/pending`` with its best figure and the reason."
     )
     lines += corners_table(inputs.signoff)
@@ -1236,18 +1271,38 @@ def section_current(inputs):
     lines += list_table(
         ["Corner", "Supply (V)"] + [f"Running, {t:g} C (mA)" for t in temps]
         + ["First 20 ns (mA)", "Peak (mA)"], rows)
+    steady = max(figures["charge_steady_ff"] for figures in inputs.comparator.values())
     lines += paragraph(
         f"Keyed off, with the clock running, SABLO draws "
         f"{with_unit(disabled.greatest().value, disabled.row.unit)} "
         f"({conditions_text(disabled.row, disabled.points, inputs.signoff)}, row "
         f"``idd_disabled``, {met_text(disabled)}), mostly the comparator's switched charge "
-        "and the replica branch of the threshold."
+        f"(at most {steady:.1f} fF x VDD a cycle while its decision holds, "
+        f"{inputs.comparator_run.ref()}) and the reference of the threshold, which draws from "
+        "VDD. The comparator's shields, guards and latch capacitors, which keep every gate oxide "
+        "within its rating, cost part of that charge."
+    )
+    droop = max(figures["vdd_droop_mv"] for bench in inputs.supply.values()
+                for figures in bench.values())
+    peak = max(figures["idd_peak_ma"] for figures in inputs.supply["startup"].values())
+    errors = sum(figures["errors"] for figures in inputs.supply["keying"].values())
+    held = ("every row of the start-up and keying benches still holds"
+            if not inputs.supply_missed and not errors else
+            f"{len(inputs.supply_missed)} rows are missed and {errors:.0f} keying bits are in error")
+    lines += paragraph(
+        f"Fed through 1 nH and 0.5 ohm with no decoupling capacitor, VDD droops by at most "
+        f"{droop:.0f} mV under a peak current of {peak:.1f} mA, and {held} at the slow and fast "
+        f"corners at -40 and 105 C ({inputs.supply_run.ref()}, which simulates "
+        f"{source_words(inputs, inputs.signoff, 'startup')}). "
+        + ("You therefore need no decoupling capacitor for the IP itself, and the chip's usual "
+           "decoupling on VDD only lowers the droop." if held.startswith("every") else
+           "Decouple VDD beside the IP.")
     )
     lines += paragraph(
-        "You need no decoupling capacitor for the IP itself. Fed through 1 nH and 0.5 ohm with no "
-        "decoupling, every row still holds at the slow and fast corners at -40 and 105 C "
-        f"({PACKAGE_RUN}, recorded in *Verification beyond sign-off*, section *Supply through a "
-        "package*). The chip's usual decoupling on VDD only lowers the droop."
+        "Every strap, via array and lane of the drawn cells is sized for the currents of the "
+        "start-up bench at 5.25 V, against the PDK's figures derated to 105 C, and the rows "
+        "``current_*`` and ``ballast_power_*`` hold those currents (*Current density of the drawn "
+        "cells*)."
     )
     return lines
 
@@ -1280,9 +1335,10 @@ def section_flag(inputs):
                if any(point.corner == corner.name for point in inputs.detector)]
     temps = sorted({point.get("temp") for point in inputs.detector} - {None})
     lines += paragraph(
-        "OK rises when PK, which follows the larger tank-node peak less one diode drop, passes "
-        "REF, the mean of VTH less an NMOS diode drop and VTH less a PMOS diode drop, each "
-        "tapped at nine tenths. The table gives the smallest "
+        "Each tank node charges its own hold (PKP, PKN) to its peak less one diode drop, and OK "
+        "rises when the lower of the two passes REF. REF is the mean of VTH less an NMOS drop "
+        "and VTH less a PMOS drop, each tapped at 84%, and its current comes from VDD, so VTH "
+        "drives gates only. The table gives the smallest "
         "differential amplitude that raises the flag, with the carrier centred on the core's trip "
         f"point, over {temperatures(temps)} at each corner. It comes from the detector bench in "
         f"{inputs.detector_run.ref()}, which simulates "
@@ -1291,30 +1347,50 @@ def section_flag(inputs):
     )
     lines += list_table(["Supply (V)"] + [f"{name} (V)" for name in corners], rows)
 
+    # Link faults
+    fault = summary_of(inputs.signoff_summaries, "flag_link_fault")
+    frequencies = [figures["frequency_mhz"] for figures in inputs.secondary.values()]
+    amplitudes = [figures["amplitude_v"] for figures in inputs.secondary.values()]
+    flagged = all(figures["ok_high_max_v"] > 0.5 * inputs.studies.corner(point.corner).vdd
+                  for point, figures in inputs.secondary.items())
+    lines += paragraph(
+        "OK answers to swing, not to one high node. With the transformer primary open the core "
+        "latches with one node near VCORE and the other near VSS, and with the primary shorted "
+        "both nodes stay at the trip point. In both cases OK stays low over a whole DATA-high "
+        f"bit, at most {with_unit(fault.greatest().value, fault.row.unit)} "
+        f"({conditions_text(fault.row, fault.points, inputs.signoff)}, row ``flag_link_fault``)."
+    )
+    lines += paragraph(
+        "OK reports the carrier on the primary only. A shorted secondary leaves the primary at its "
+        f"leakage inductance, where the core runs at {value_range(frequencies, '{:.0f}')} MHz "
+        f"with {value_range(amplitudes)} V of differential amplitude, and OK "
+        + ("stays high" if flagged else "does not stay low")
+        + f" although nothing crosses the barrier ({inputs.secondary_run.ref()}, which simulates "
+        f"{source_words(inputs, inputs.studies, 'link_fault')}). Only the receiver can detect "
+        "that fault."
+    )
+
     # Offset
     lines += paragraph(
         "The comparator's offset moves that threshold, and an offset on PK moves it by about twice "
-        "as much in differential amplitude, since PK follows one node's peak."
+        "as much in differential amplitude, since each PK follows one node's peak."
     )
-    if inputs.offset is None:
-        lines[-2] += " " + OFFSET_QUOTE
-    else:
-        rows = []
-        for corner in inputs.studies.corners:
-            offsets = np.array([figures["offset_mv"] for point, figures in inputs.offset.items()
-                                if point.corner == corner.name])
-            if not len(offsets):
-                continue
-            if len(offsets) < 2:
-                raise DatasheetError(f"{OFFSET_RUN} holds one offset sample at {corner.name}; "
-                                     "run `make mismatch`")
-            rows.append([corner.name, str(len(offsets)), f"{offsets.mean():.1f}",
-                         f"{offsets.std(ddof=1):.1f}",
-                         f"{offsets.min():.1f} to {offsets.max():.1f}"])
-        lines[-2] += (" The table gives it over fixed-seed mismatch samples of the offset bench in "
-                      f"{inputs.offset_run.ref()}, on the comparator schematic with the "
-                      "detector's loads.")
-        lines += list_table(["Corner", "Samples", "Mean (mV)", "Sigma (mV)", "Range (mV)"], rows)
+    rows = []
+    for corner in inputs.studies.corners:
+        offsets = np.array([figures["offset_mv"] for point, figures in inputs.offset.items()
+                            if point.corner == corner.name])
+        if not len(offsets):
+            continue
+        if len(offsets) < 2:
+            raise DatasheetError(f"{OFFSET_RUN} holds one offset sample at {corner.name}; "
+                                 "run `make mismatch`")
+        rows.append([corner.name, str(len(offsets)), f"{offsets.mean():.1f}",
+                     f"{offsets.std(ddof=1):.1f}",
+                     f"{offsets.min():.1f} to {offsets.max():.1f}"])
+    lines[-2] += (" The table gives it over fixed-seed mismatch samples of the offset bench in "
+                  f"{inputs.offset_run.ref()}, on the comparator schematic with the "
+                  "detector's loads.")
+    lines += list_table(["Corner", "Samples", "Mean (mV)", "Sigma (mV)", "Range (mV)"], rows)
 
     # Noise
     rows = []
@@ -1513,9 +1589,8 @@ def section_curves(inputs, pictures):
 
 def section_runs(inputs):
     runs = [inputs.signoff_run, inputs.drawn_run, *inputs.sweep_runs.values(),
-            inputs.detector_run, inputs.noise_run, inputs.powerup_run]
-    if inputs.offset_run is not None:
-        runs.append(inputs.offset_run)
+            inputs.detector_run, inputs.noise_run, inputs.powerup_run, inputs.comparator_run,
+            inputs.secondary_run, inputs.offset_run, inputs.supply_run]
     lines = heading("Runs", "-")
     lines += paragraph(
         "Each figure above names the run that made it. Every run below was stamped by its make "
@@ -1542,7 +1617,7 @@ def datasheet_text(inputs, pictures):
         "",
     ]
     lines += ["SABLO datasheet", "===============", ""]
-    lines += overview()
+    lines += overview(inputs)
     lines += section_specification(inputs)
     lines += section_area(inputs)
     lines += section_current(inputs)
@@ -1557,6 +1632,10 @@ def datasheet_text(inputs, pictures):
 
 
 # The README block
+
+def is_current_row(row):
+    return row.name.startswith(("current_", "ballast_power_"))
+
 
 def readme_row(summary):
     row = summary.row
@@ -1582,13 +1661,18 @@ def readme_block(inputs):
         "run at both ends of the temperature range.",
         "",
     ]
+    currents = [summary for summary in inputs.signoff_summaries if is_current_row(summary.row)]
+    shown = [summary for summary in inputs.signoff_summaries if summary not in currents]
     lines += markdown_table(["Figure", "Row", "Limit", "Worst", "Worst corner", "Source"],
-                            [readme_row(summary) for summary in inputs.signoff_summaries])
+                            [readme_row(summary) for summary in shown])
     lines.append("")
 
     # Describe the own rows and the verdict
-    own = [summary for summary in inputs.signoff_summaries if summary.row.own]
-    unmet = [summary for summary in inputs.signoff_summaries if not summary.met]
+    own = [summary for summary in shown if summary.row.own]
+    unmet = [summary for summary in inputs.signoff_summaries
+             if not summary.met and not summary.row.stretch]
+    stretch = [summary for summary in inputs.signoff_summaries
+               if not summary.met and summary.row.stretch]
     text = (f"The last {number_word(len(own))} rows are the project's own, and the others are the "
             "specification's.")
     if unmet:
@@ -1601,8 +1685,21 @@ def readme_block(inputs):
         text += (f" {'The row' if single else 'The rows'} {names} {'is' if single else 'are'} "
                  f"not met and {listed}, so the run ends SIGNOFF {inputs.verdict}.")
     else:
-        text += f" Every row is met, and the run ends SIGNOFF {inputs.verdict}."
+        text += f" Every binding row is met, and the run ends SIGNOFF {inputs.verdict}."
+    for summary in stretch:
+        text += (f" The stretch row `{summary.row.name}` is not met and gates nothing"
+                 + (f"; it is listed in `signoff/pending` as `{summary.pending}`."
+                    if summary.pending else ", and it is not in `signoff/pending`."))
     lines += [f"{text} {LATENCY_NOTE}", ""]
+    if currents:
+        unmet = [f"`{summary.row.name}`" for summary in currents if not summary.met]
+        count = f"{number_word(len(currents))} {'row' if len(currents) == 1 else 'rows'}"
+        lines += [f"The same run holds {count} of the project's own on the currents "
+                  "for which the drawn straps, vias and ballast were sized (`current_*` and "
+                  "`ballast_power_*`, start-up bench at 5.25 V, -40, 27 and 105 C), "
+                  + (f"of which {join_words(unmet)} {'is' if len(unmet) == 1 else 'are'} not met"
+                     if unmet else "and every one is met")
+                  + ". `doc/datasheet.rst` lists them.", ""]
     lines += [faults_sentence(inputs, rst=False), ""]
 
     # Describe the drawn-cell run

@@ -20,6 +20,7 @@ from sablo.datasheet import DatasheetError, Point, Row, Summary, Value  # noqa: 
 CORNERS = {"tt": (3.3, 27.0), "slow": (2.7, -40.0), "fast": (5.25, 105.0)}
 RUN = "command: {command}\ndate: 2026-12-25\ncommit: abc1234\n"
 CELL_SIZES = {"sablo_core": (50.0, 30.0), "sablo_header": (40.0, 20.0), "sablo_tank": (100.0, 90.0)}
+CHARGES_FF = {"tt": (16.7, 4.3), "slow": (14.6, 4.1), "fast": (20.9, 4.6)}
 OFFSETS_MV = {"tt": [-10.0, 0.0, 20.0], "slow": [5.0, -5.0, 15.0], "fast": [1.0, 2.0, 3.0]}
 
 
@@ -61,6 +62,11 @@ def signoff_run(root):
         "comparator_gate_stress,tt vdd=5.25,5.6,V,schematic",
         "comparator_gate_stress,slow vdd=5.25,5.75,V,schematic",
         "comparator_gate_stress,fast vdd=5.25,5.65,V,schematic",
+        "vth_current,tt vdd=2.7,0.0004,nA,schematic",
+        "vth_current,fast vdd=5.25,0.0006,nA,schematic",
+        "flag_link_fault,tt primary=0,0.0002,V,schematic",
+        "flag_link_fault,slow primary=1,0.0003,V,schematic",
+        "current_header,fast vdd=5.25,12.3,mA,schematic",
     ]
     write(folder / "spec/values.csv", values_csv(lines))
     write(folder / "spec/table.md", table_md([
@@ -71,6 +77,10 @@ def signoff_run(root):
         ("supply current keyed off, with peak |Vgs| in the text", "met on the schematic (stretch)"),
         ("describing-function amplitude against the transistors", "met on the schematic"),
         ("largest gate-oxide voltage of a comparator device at 5.25 V", "missed on the schematic"),
+        ("current drawn from VTH through 1 Mohm", "met on the schematic"),
+        ("highest OK voltage over a DATA-high bit with the primary open or shorted",
+         "met on the schematic"),
+        ("average current of the header switch at 5.25 V", "met on the schematic"),
     ]))
     write(folder / "report.json", json.dumps({"verdict": "OPEN", "checks": {"faults": {"items": [
         {"name": "ballast_length_decimal", "status": "pass",
@@ -217,6 +227,29 @@ def study_logs(root):
         for sample, offset in enumerate(offsets, 1):
             write(folder / f"spec/offset/{corner}_sample_{sample}/run.log",
                   f"offset_mv = {offset}\nhysteresis_mv = 2.2\n")
+    folder = root / "build/studies/datasheet_comparator"
+    write(folder / "run.txt", RUN.format(command="signoff sim comparator"))
+    for corner, (charge, clock) in CHARGES_FF.items():
+        write(folder / f"spec/comparator/{corner}/run.log", "\n".join([
+            f"charge_steady_ff = {charge}", "charge_toggle_ff = 30", f"clk_charge_ff = {clock}",
+            "idd_ua = 2.5", "delay_ns = 6.4", "gate_stress_v = 3.4", "errors = 0", ""]))
+    folder = root / "build/studies/datasheet_secondary"
+    write(folder / "run.txt", RUN.format(command="signoff sim link_fault"))
+    for corner, vdd in (("tt", 3.3), ("slow", 2.7), ("fast", 5.25)):
+        write(folder / f"spec/link_fault/{corner}_primary_2.0/run.log",
+              f"frequency_mhz = {419 + vdd}\namplitude_v = {0.9 * vdd}\nok_high_max_v = {vdd}\n")
+    folder = root / "build/studies/supply"
+    write(folder / "run.txt", RUN.format(command="signoff sim startup keying"))
+    for corner in ("slow", "fast"):
+        for temp in (-40.0, 105.0):
+            where = f"{corner}_package_nh_1.0_package_ohm_0.5_temp_{temp}"
+            droop = 110 if corner == "fast" else 26
+            write(folder / f"spec/startup/{where}/run.log",
+                  f"idd_peak_ma = {droop / 3.3:.1f}\nidd_start_ma = 25\nvdd_droop_mv = {droop}\n")
+            write(folder / f"spec/keying/{where}/run.log",
+                  f"vdd_droop_mv = {droop - 5}\nerrors = 0\namplitude_v = 2.3\n")
+    write(folder / "spec/table.md", table_md([("differential peak tank amplitude", "met"),
+                                             ("keying bits in error", "met")]))
 
 
 def make_project(tmp_path):
@@ -261,6 +294,14 @@ def test_datasheet_is_written_from_the_runs(project):
     assert "     - 3.3\n     - 15.3\n" in text
     assert "   * - slow\n     - 8.60\n     - 2.87\n" in text
 
+    # Pins, supply through a package and link faults
+    assert "at most 4.6 fF x VDD drawn a cycle (run *comparator*" in text
+    assert "drives gates only, at most 0.0006 nA drawn" in text
+    assert "VDD droops by at most 110 mV under a peak current of 33.3 mA" in text
+    assert "every row of the start-up and keying benches still holds" in text
+    assert "the core runs at 422 to 424 MHz" in text and "OK stays high" in text
+    assert "OK stays low over a whole DATA-high bit, at most 0.0003 V" in text
+
     # Power-up
     assert "At tt, OK pulses high while VDD passes 1.2 V, where" in text
     assert "   * - tt\n     - 10 us\n     - 1.19\n     - 1, 49 ns in all, from VDD 1.18 V\n" in text
@@ -288,6 +329,8 @@ def test_readme_block_is_rewritten_and_nothing_else(project):
     assert "9.66 mS (slow, 105 C)" in after
     assert "caught by LVS" in after
     assert "`ballast_length_decimal` makes `amplitude_typical` fail" in after
+    assert "`current_header`" not in after
+    assert "holds one row of the project's own on the currents" in after
 
 
 def test_caught_figure_is_reworded():
@@ -315,6 +358,8 @@ def test_readme_without_markers_fails(project):
     ("build/studies/sweeps_trim/run.txt", "make sweeps"),
     ("build/studies/datasheet_noise", "make datasheet-runs"),
     ("build/studies/mismatch_offset/run.txt", "make mismatch"),
+    ("build/studies/datasheet_comparator/run.txt", "make datasheet-runs"),
+    ("build/studies/supply/spec/table.md", "make supply"),
     ("build/gds/sablo_tank.gds", "make layout"),
     ("doc/sablo_header.png", "make plots"),
 ])
@@ -324,13 +369,6 @@ def test_missing_input_names_its_target(project, removed, target):
     with pytest.raises(DatasheetError, match=target):
         datasheet.build(project)
     assert not (project / "doc/datasheet.rst").exists()
-
-
-def test_offset_is_quoted_without_its_run(project):
-    shutil.rmtree(project / "build/studies/mismatch_offset")
-    datasheet.build(project)
-    text = (project / "doc/datasheet.rst").read_text()
-    assert "sigma of 37.7 to 40.4 mV" in text and "section *Mismatch*" in text
 
 
 def test_row_without_figure_fails(project):

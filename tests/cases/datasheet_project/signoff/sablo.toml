@@ -41,3 +41,35 @@ max = 5.5
 unit = "V"
 about = "largest gate-oxide voltage of a comparator device at 5.25 V"
 at = {vdd = 5.25}
+
+[[bench]]
+name = "detector"
+deck = "bench/detector.sp"
+
+[[bench]]
+name = "link_fault"
+deck = "bench/link_fault.sp"
+
+[[spec]]
+name = "vth_current"
+figure = "detector.vth_current_na"
+max = 1
+unit = "nA"
+about = "current drawn from VTH through 1 Mohm"
+at = {vdd = [2.7, 5.25]}
+
+[[spec]]
+name = "flag_link_fault"
+figure = "link_fault.ok_high_max_v"
+max = 0.5
+unit = "V"
+about = "highest OK voltage over a DATA-high bit with the primary open or shorted"
+at = {primary = [0, 1]}
+
+[[spec]]
+name = "current_header"
+figure = "startup.i_header_vcore_avg_ma"
+max = 15.9
+unit = "mA"
+about = "average current of the header switch at 5.25 V"
+at = {vdd = 5.25}

@@ -55,3 +55,11 @@ deck = "bench/comparator_noise.sp"
 [[bench]]
 name = "powerup"
 deck = "bench/powerup.sp"
+
+[[bench]]
+name = "comparator"
+deck = "bench/comparator.sp"
+
+[[bench]]
+name = "link_fault"
+deck = "bench/link_fault.sp"

@@ -1,0 +1,3 @@
+Test case link fault
+.include ../cells/sablo_top.spice
+.end
