@@ -75,6 +75,7 @@ crossings:
 	$(SIGNOFF) sim $(STUDIES) startup keying --corner sf,fs,slow_passives_low,fast_passives_high --at vdd=2.7,5.25 --at temp=-40,105 --samples 0 --out build/studies/crossings_skewed | tee build/studies/crossings_skewed.log
 	$(SIGNOFF) sim $(STUDIES) startup keying --corner fast_low_supply,slow_high_supply --at temp=-40,105 --samples 0 --out build/studies/crossings_supply | tee build/studies/crossings_supply.log
 	$(SIGNOFF) sim $(STUDIES) tank detector comparator --corner sf,fs,slow_passives_low,fast_passives_high --at vdd=2.7,5.25 --at temp=-40,105 --samples 0 --out build/studies/crossings_blocks | tee build/studies/crossings_blocks.log
+	$(SIGNOFF) sim $(STUDIES) link_fault --corner sf,fs,slow_passives_low,fast_passives_high --at vdd=2.7,5.25 --at primary=0,1 --at temp=-40,105 --samples 0 --out build/studies/crossings_link_fault | tee build/studies/crossings_link_fault.log
 
 # Thirty mismatch samples of keying, the comparator offset and its low-input decisions
 mismatch:
