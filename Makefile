@@ -20,7 +20,7 @@ define stamp
 	  "$$(git diff --quiet HEAD -- . 2>/dev/null || echo ' with uncommitted changes')" > $(1)/run.txt
 endef
 
-.PHONY: all gmid layout implants plots startup supply tank detector comparator crossings mismatch sweeps sweep-tables datasheet-runs datasheet unit test clean
+.PHONY: all gmid layout implants plots startup supply tank detector comparator crossings mismatch comparator-mismatch sweeps sweep-tables datasheet-runs datasheet unit test clean
 
 all: gmid layout
 
@@ -51,9 +51,14 @@ startup:
 # Start-up and keying with VDD through a 1 nH, 0.5 ohm package
 SUPPLY = $(SIGNOFF) sim signoff/sablo.toml startup keying --corner slow,fast --at temp=-40,105 $(PACKAGE) --samples 0 -j 4 --out build/studies/supply
 
+# signoff sim also judges the rows that the specification sets at tt alone
+# (amplitude_typical, idd_enabled) at slow and fast, and exits 1 on them, so
+# the run is stamped whatever its status and the datasheet reads only the
+# rows that apply at these corners.
+supply: SHELL := /bin/bash
 supply: layout
 	@mkdir -p build/studies
-	$(SUPPLY) | tee build/studies/supply.log
+	set -o pipefail; $(SUPPLY) 2>&1 | tee build/studies/supply.log; echo $$? > build/studies/supply.status
 	$(call stamp,build/studies/supply,$(SUPPLY))
 
 # Tank codes at the slow corner, both supply ends
@@ -78,9 +83,12 @@ crossings:
 	$(SIGNOFF) sim $(STUDIES) link_fault --corner sf,fs,slow_passives_low,fast_passives_high --at vdd=2.7,5.25 --at primary=0,1 --at temp=-40,105 --samples 0 --out build/studies/crossings_link_fault | tee build/studies/crossings_link_fault.log
 
 # Thirty mismatch samples of keying, the comparator offset and its low-input decisions
-mismatch:
+mismatch: comparator-mismatch
 	@mkdir -p build/studies
 	$(SIGNOFF) sim $(STUDIES) keying --corner slow,fast --samples 30 --out build/studies/mismatch_keying | tee build/studies/mismatch_keying.log
+
+comparator-mismatch:
+	@mkdir -p build/studies
 	$(SIGNOFF) sim $(STUDIES) offset --corner tt,slow,fast --samples 30 --out build/studies/mismatch_offset | tee build/studies/mismatch_offset.log
 	$(call stamp,build/studies/mismatch_offset,signoff sim $(STUDIES) offset --corner tt$(comma)slow$(comma)fast --samples 30)
 	$(SIGNOFF) sim $(STUDIES) low_input --corner slow --samples 30 --out build/studies/mismatch_low_input | tee build/studies/mismatch_low_input.log

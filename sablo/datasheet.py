@@ -125,6 +125,7 @@ class Row:
     stretch: bool
     own: bool
     cell: str | None = None
+    corners: tuple = ()
 
     @property
     def bench(self):
@@ -189,7 +190,8 @@ def load_config(root, path):
             try:
                 rows.append(Row(entry["name"], entry["figure"], entry.get("min"), entry.get("max"),
                                 entry.get("unit", ""), entry.get("about", ""),
-                                bool(entry.get("stretch", False)), is_own, entry.get("cell")))
+                                bool(entry.get("stretch", False)), is_own, entry.get("cell"),
+                                tuple(entry.get("corners", ()))))
             except KeyError as error:
                 raise DatasheetError(f"{path}: a [[spec]] row lacks {error}") from None
     if not corners:
@@ -1062,9 +1064,13 @@ def gather(root):
     for bench, names in (("startup", ["idd_peak_ma", "idd_start_ma", "vdd_droop_mv"]),
                          ("keying", ["vdd_droop_mv", "errors", "amplitude_v"])):
         supply[bench] = read_study(root, SUPPLY_RUN, bench, "supply", corners, names)
+    # Judge only the rows that apply at the corners of the run
     supply_statuses = read_statuses(root, SUPPLY_RUN, "supply")
-    supply_missed = sorted(about for about, status in supply_statuses.items()
-                           if status.startswith("missed"))
+    supply_corners = {point.corner for bench in supply.values() for point in bench}
+    supply_missed = [row.name for row in signoff.rows
+                     if row.about in supply_statuses
+                     and supply_statuses[row.about].startswith("missed")
+                     and (not row.corners or supply_corners & set(row.corners))]
 
     # Records for the pictures
     startup_folder = f"{SIGNOFF_RUN}/spec/startup/tt"
@@ -1286,9 +1292,12 @@ def section_current(inputs):
                 for figures in bench.values())
     peak = max(figures["idd_peak_ma"] for figures in inputs.supply["startup"].values())
     errors = sum(figures["errors"] for figures in inputs.supply["keying"].values())
+    missed = inputs.supply_missed
     held = ("every row of the start-up and keying benches still holds"
-            if not inputs.supply_missed and not errors else
-            f"{len(inputs.supply_missed)} rows are missed and {errors:.0f} keying bits are in error")
+            if not missed and not errors else
+            f"{join_words(f'``{name}``' for name in missed) or 'no row'} "
+            f"{'is' if len(missed) == 1 else 'are'} missed and {errors:.0f} keying bits are in "
+            "error")
     lines += paragraph(
         f"Fed through 1 nH and 0.5 ohm with no decoupling capacitor, VDD droops by at most "
         f"{droop:.0f} mV under a peak current of {peak:.1f} mA, and {held} at the slow and fast "

@@ -248,8 +248,11 @@ def study_logs(root):
                   f"idd_peak_ma = {droop / 3.3:.1f}\nidd_start_ma = 25\nvdd_droop_mv = {droop}\n")
             write(folder / f"spec/keying/{where}/run.log",
                   f"vdd_droop_mv = {droop - 5}\nerrors = 0\namplitude_v = 2.3\n")
-    write(folder / "spec/table.md", table_md([("differential peak tank amplitude", "met"),
-                                             ("keying bits in error", "met")]))
+    write(folder / "spec/table.md", table_md([
+        ("differential peak tank amplitude at every corner, at both ends of the temperature range",
+         "met on the schematic"),
+        ("supply current while oscillating at 3.3 V, 27 C, typical process",
+         "missed on the schematic")]))
 
 
 def make_project(tmp_path):
@@ -369,6 +372,15 @@ def test_missing_input_names_its_target(project, removed, target):
     with pytest.raises(DatasheetError, match=target):
         datasheet.build(project)
     assert not (project / "doc/datasheet.rst").exists()
+
+
+def test_row_missed_through_the_package_is_named(project):
+    path = project / "build/studies/supply/spec/table.md"
+    path.write_text(path.read_text().replace("| met on the schematic |", "| missed on the schematic |"))
+    datasheet.build(project)
+    text = (project / "doc/datasheet.rst").read_text()
+    assert "``amplitude`` is missed and 0 keying bits are in error" in text
+    assert "Decouple VDD beside the IP." in text
 
 
 def test_row_without_figure_fails(project):
