@@ -65,7 +65,7 @@ xcap_hold ok_hold VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ 4.5 fF keeps the 
 xcap_n ok_n VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ matches xcap_hold
 
 * output inverter
-xok_n OK ok_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 50 fF in under 2 ns at the slow corner
+xok_n OK ok_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the 50 fF OK load well within the clock-to-flag delay at the slow corner
 xok_p OK ok_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
 
 * Estimated wiring

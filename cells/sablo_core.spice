@@ -17,7 +17,8 @@ xmp2 drainn OUTP VCORE VCORE sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 nf=32 ad=2
 * Drain ballast
 * Four 5.73 um wide resistors in parallel make 79 ohm a side (tt, operating point). In triode at high supply this adds to the
 * bridge resistance and holds the node peak, while in saturation it costs no gm. Each side dissipates about 4 mW at
-* 5.25 V, fast, so the body is spread over four resistors (98 um2 a side) to keep its estimated rise near 12 K.
+* 5.25 V, so the body is spread over four resistors (98 um2 a side) to keep its estimated rise near 12 K
+* (current-density document, from the start-up bench at 5.25 V).
 * Each piece is 4.29 um long, so that four heads in parallel leave the 79 ohm of the former two 1.5 um pieces.
 xrbp1 drainp OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=4.29
 xrbp2 drainp OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=4.29

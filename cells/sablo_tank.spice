@@ -5,8 +5,9 @@
 
 * set the fixed capacitance
 * The fixed part is tuned on the whole circuit with the core, header and tank extracted, so
-* that code 2 resonates at 300 MHz at tt (299.9 MHz at a 50 ps step). Extraction adds about 0.3 pF across the
-* tank, mostly metal4 over the metal3 plates, and the drawn core about 40 fF more.
+* that code 2 resonates near 300 MHz at tt (299.2 MHz, start-up bench, sign-off run of 88e8790).
+* Extraction adds about 0.3 pF across the tank, mostly metal4 over the metal3 plates, and the
+* drawn core adds more, which grew when its straps were widened for their currents (299.9 MHz before).
 xcfix1 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=24.69 l=24.69 $ 1.22 pF, four pieces to stay under 30 um a side
 xcfix2 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=24.69 l=24.69 $ top plate alternates so both nodes see one bottom plate in two
 xcfix3 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=24.69 l=24.69 $ as xcfix1
@@ -39,9 +40,9 @@ xrb2 u2n OUTN VSS sky130_fd_pr__res_high_po w=0.35 l=99.53 $ as xra2
 
 * hold the trim gates
 * The tank common mode steps by about VCORE/2 as the carrier keys on, and the switch channels
-* couple that step into gates fed through 10 kohm. The holds keep a set gate under 5.35 V at
-* 5.25 V (5.34 V at slow, 105 C) and a cleared gate under 0.34 V (0.335 V at fast, code 0,
-* 105 C), start-up bench on the extracted cells.
+* couple that step into gates fed through 10 kohm. The holds keep a set gate's peak against
+* any terminal at 5.33 V at 5.25 V (slow, 105 C, row trim_vgs_peak_nominal, start-up bench on
+* the extracted cells, sign-off run of 88e8790).
 xchold0 TRIM0 VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ 0.9 pF
 xchold1 TRIM1 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, twice for the 2x unit
 

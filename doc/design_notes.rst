@@ -19,7 +19,7 @@ Idle detector margin of 0.2 V
    With the replica at the tank diodes' current density, an idle PK (carrier absent, nodes at VCORE/2) sits only 0.2 V below REF at 2.7 V, because body effect lets PK follow about 0.75 of the tank common mode. A replica run at 1/29 of the density restored 0.3 V but raised the flag threshold to 1.7 V of differential amplitude at 5.25 V, 105 C, too close to the 1.8 V limit. The matched replica was kept, since 0.2 V is six times the comparator offset sigma (33 mV), and its flag threshold is 0.68 to 0.76 V at 2.7 V and 1.19 to 1.28 V at 5.25 V (``detector`` bench, schematic, tt, slow and fast corners).
 
 Set trim gate kicked above VDD
-   At 5.25 V, ff, -40 C, the tank common-mode step at the enable edge coupled through the 590 um switch into TRIM1, which is fed through 10 kohm, and lifted it to 5.45 V against the 5.5 V rating. A 1.8 pF MIM hold on TRIM1 and 0.9 pF on TRIM0 inside the tank cell bring the set gate to 5.33 V and keep a cleared gate under 0.3 V.
+   At 5.25 V, ff, -40 C, the tank common-mode step at the enable edge coupled through the 590 um switch into TRIM1, which is fed through 10 kohm, and lifted it to 5.45 V against the 5.5 V rating. A 1.8 pF MIM hold on TRIM1 and 0.9 pF on TRIM0 inside the tank cell brought the set gate to 5.33 V and kept a cleared gate under 0.3 V (start-up bench, schematic, when the holds were added). On the extracted cells the set gate peaks at 5.33 V against its terminals (row ``trim_vgs_peak_nominal``, slow, 105 C, sign-off run of 88e8790), and a cleared gate reached 0.335 V (fast, code 0, 105 C, start-up runs at a 50 ps step on commit a8709cd).
 
 Comparator charge with reset switches on the input drains
    A first StrongARM with clocked resets on the input drain nodes and wide tail and clock devices switched 18.7 fF a cycle at tt. The resets were removed and the devices went to minimum size.
