@@ -10,7 +10,7 @@ The ``startup`` bench prints the average and rms current of each core, header an
 
 Extraction renumbers the devices inside a drawn cell, so the bench copies the core, header and tank beside the circuit and feeds each copy through ammeters from the voltages at the cell's own ports. These copies are the extracted cells, and they draw nothing from the circuit. The four core devices and the two ballast sides are copied the same way from the nets ``drainp`` and ``drainn``, with the sizes of ``cells/sablo_core.spice``, which the bench must follow. Each gate of a device copy has its own ammeter, and ``gate_outp`` and ``gate_outn`` carry the gates of both devices on one tank node. One fixed MIM piece and both trim units (the half on OUTP, with its switch and pull-downs) are copied from ``cells/sablo_tank.spice``. The gate, MIM piece and trim unit copies are schematic devices, so their figures leave out the wiring of the drawn cells. The NMOS copies add up to the core's VSS current within 1%.
 
-The figures below come from one run, with the core, header and tank extracted and the detector and comparator from their schematics, at trim codes 2 and 0 (run folder ``build/helpers/layout2/currents_final``):
+The figures below are the start-up runs at fast and slow, 5.25 V, -40 and 105 C, at trim codes 2 and 0, with the core, header and tank extracted and the detector and comparator from their schematics. They come from the sign-off run of 2026-12-26 at commit 88e8790 (``make test``, folder ``build/signoff/sablo/spec/startup``), which holds them as the rows ``current_*`` and ``ballast_power_*``, and they agree to the third digit with the first run that sized the layout on the same cells:
 
 ``signoff sim signoff/sablo.toml startup --corner fast,slow --at vdd=5.25 --at temp=-40,105 -j 2``
 

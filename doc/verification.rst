@@ -306,6 +306,107 @@ Every crossing holds every row's limit, and no keying bit is in error. The flag 
 - ``detector``: the smallest differential amplitude that raises the flag is 0.88 to 1.06 V at 2.7 V and 1.24 to 1.51 V at 5.25 V (sf, 105 C), against the single NMOS replica's 1.74 V there before. An idle PK sits 0.28 to 0.32 V below REF at 2.7 V, and the reference draws at most 0.43 uA from VTH.
 - ``comparator``: every decision is right, the clock-to-flag delay is 2.3 to 9.9 ns (ss with res low, 2.7 V, 105 C), and the steady switched charge is 12.7 to 17.05 fF a cycle, over the 15 fF budget at 5.25 V as at the fast sign-off corner. The oxide stress at 5.25 V is 5.55 to 5.61 V, which stands open as ``comparator_gate_stress``.
 
+After the flag-path repairs (per-node peaks, a reference fed from VDD, the comparator's shields and guards, the spread ballast and the widened straps), ``make crossings`` was run again on 2026-12-26 on the cells of commit 2b37851, with the core, header and tank extracted and the detector and comparator schematics. It now also runs the ``link_fault`` bench, with the primary open and shorted, at the first four crossings at 2.7 and 5.25 V (``build/studies/crossings_link_fault``). The table is printed by ``python3 -m sablo.sweep_tables --crossings``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Amplitude (V)
+     - Peak core abs(Vgs) (V)
+     - t90 (ns)
+     - Frequency (MHz)
+     - Lowest tank node (V)
+     - Flag rise, fall (ns)
+     - Errors
+   * - sf, 2.7 V
+     - 2.31 to 2.47
+     - 2.61
+     - 28.2 to 38.1
+     - 299.7 to 300.0
+     - -0.047
+     - 53.5 to 61.2, 113.0 to 140.6
+     - 0
+   * - sf, 5.25 V
+     - 4.84 to 5.12
+     - 5.21
+     - 18.2 to 24.6
+     - 298.6 to 299.6
+     - -0.143
+     - 37.2 to 43.0, 133.4 to 142.1
+     - 0
+   * - fs, 2.7 V
+     - 2.32 to 2.49
+     - 2.60
+     - 28.2 to 38.2
+     - 299.5 to 299.8
+     - -0.020
+     - 48.8 to 61.8, 109.9 to 131.1
+     - 0
+   * - fs, 5.25 V
+     - 4.85 to 5.13
+     - 5.20
+     - 18.2 to 26.2
+     - 298.5 to 299.6
+     - -0.104
+     - 37.0 to 44.3, 133.1 to 140.9
+     - 0
+   * - ss, res and cap low, 2.7 V
+     - 2.33 to 2.50
+     - 2.62
+     - 26.8 to 36.2
+     - 316.4 to 316.7
+     - -0.027
+     - 50.6 to 61.4, 92.6 to 110.5
+     - 0
+   * - ss, res and cap low, 5.25 V
+     - 4.94 to 5.23
+     - 5.26
+     - 15.7 to 21.8
+     - 314.4 to 315.9
+     - -0.146
+     - 35.0 to 42.1, 109.0 to 113.1
+     - 0
+   * - ff, res and cap high, 2.7 V
+     - 2.31 to 2.47
+     - 2.60
+     - 29.6 to 40.1
+     - 284.4 to 284.7
+     - -0.021
+     - 49.9 to 61.5, 132.8 to 163.9
+     - 0
+   * - ff, res and cap high, 5.25 V
+     - 4.75 to 5.03
+     - 5.16
+     - 20.8 to 29.3
+     - 284.0 to 284.8
+     - -0.102
+     - 37.7 to 45.4, 162.3 to 171.5
+     - 0
+   * - ff, 2.7 V
+     - 2.40 to 2.56
+     - 2.65
+     - 22.1 to 31.4
+     - 315.6 to 316.2
+     - -0.038
+     - 43.9 to 54.0, 96.8 to 113.3
+     - 0
+   * - ss, 5.25 V
+     - 4.74 to 5.02
+     - 5.16
+     - 20.9 to 29.4
+     - 284.0 to 284.8
+     - -0.121
+     - 39.9 to 47.9, 150.6 to 161.8
+     - 0
+
+No keying bit is in error at any crossing, and every start-up and keying figure holds its row. The flag falls within 171.5 ns at most (ff with res and cap high, 5.25 V), against 250 ns, where the larger per-node holds droop for 120 ns. The lowest tank node is -0.146 V (ss with res and cap low, 5.25 V). The block benches at the first four crossings:
+
+- ``tank``: code 2 is 5.14 pF with cap low and 6.46 pF with cap high, with a Q of 868 to 1318.
+- ``detector``: the smallest differential amplitude that raises the flag is 0.91 to 1.14 V at 2.7 V and 1.13 to 1.53 V at 5.25 V (ss with res and cap low, 105 C), against the row's 1.56 V. An idle lower PK sits 0.27 to 0.33 V below REF at 2.7 V (fs, -40 C, the lowest), and the reference draws 0.11 to 0.45 uA from VDD.
+- ``link_fault``: OK stays at or under 0.34 mV over the DATA-high bit with the primary open or shorted at all 32 points.
+- ``comparator``: at 5.25 V every decision is right and the oxide stress is 5.35 to 5.39 V. At 2.7 V every decision is right except at sf, -40 C, where 12 decisions of 40 are wrong and the steady charge is 169.6 fF a cycle, against 14.6 to 16.5 fF at the other points: after a 10 mV step the SR latch settles late or flips back. The keying bench at the same crossing makes no error, since its carrier drives PK far past REF. The case is listed in ``signoff/pending`` as ``comparator_sf_cold_low_supply`` (design notes, *Comparator latch at sf, -40 C, 2.7 V*).
+
 Supply through a package
 ------------------------
 
@@ -337,6 +438,42 @@ Supply through a package
      - 0
 
 Every row holds with the package, so the IP contains no decoupling and needs none of its own. The chip's usual decoupling on VDD only lowers the droop.
+
+The run was repeated on 2026-12-26 with the core, header and tank extracted and the detector and comparator schematics of the repaired flag path (``make supply``, stamped run ``build/studies/supply`` of commit 88e8790). Besides each corner's own supply, it covers the points of the 5.25 V rows at slow as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Peak current (mA)
+     - Current, first 20 ns (mA)
+     - VDD droop (mV)
+     - Amplitude (V)
+     - Flag rise, fall (ns)
+     - Errors
+   * - slow, 2.7 V
+     - 5.8 to 7.5
+     - 2.6 to 3.3
+     - 13 to 24
+     - 2.24 to 2.41
+     - 57.3 to 71.2, 124.2 to 156.5
+     - 0
+   * - slow, 5.25 V
+     - 22.3 to 32.1
+     - 20.8 to 23.7
+     - 52 to 97
+     - 4.74 to 5.03
+     - not run
+     - not run
+   * - fast, 5.25 V
+     - 25.7 to 34.7
+     - 21.9 to 23.5
+     - 62 to 107
+     - 4.96 to 5.25
+     - 34.5 to 39.8, 116.4 to 121.7
+     - 0
+
+Every row that applies at these corners holds with the package, and the lowest tank node is -0.128 V, so the IP still needs no decoupling of its own. ``signoff sim`` also judges the rows that the specification sets at tt alone (``amplitude_typical``, ``idd_enabled``) at slow and fast, and reports them missed there, so the target stamps the run whatever its status and the datasheet reads only the rows that apply.
 
 Mismatch
 --------
@@ -832,3 +969,79 @@ Both benches were run by hand on decks copied from one sign-off run (commit a870
      - amplitude 5.2401 V, t90 15.67 ns, 315.00 MHz, core abs(Vgs) 5.2595 V, trim gate 5.3223 V, lowest tank node -0.1249 V
 
 KLU gives the sparse solver's figures to every printed digit. The 50 ps step moves the amplitude by under 0.1%, the flag latencies by under 0.2 ns and the frequency by 0.06%. A 100 ps step was rejected by ``sablo/measure.py`` as too coarse for the carrier and is not used.
+
+Flag path within ratings and under link faults
+----------------------------------------------
+
+The comparator now keeps every gate oxide within 5.5 V, the detector answers to the lower of two per-node peaks, and its reference draws from VDD so that VTH drives gates only (design notes, *Comparator nodes beyond the rails*, *Flag high with an open primary* and *Reference loading VTH*). Every bench feeds VTH through 1 Mohm, and the comparator block benches load PKP and PKN with the detector's 0.61 pF and REF with its 2.8 Mohm. The sign-off run of 2026-12-26 at commit 88e8790 (``make test``) holds the new rows, and the runs below add to it. All simulate the detector and comparator from their schematics, with the core, header and tank extracted where the bench has them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command
+     - Result
+   * - ``comparator``, every corner at 5.25 V, -40, 27 and 105 C, and at 2.7 V, -40 and 105 C
+     - sign-off rows ``comparator_gate_stress`` and ``comparator_decisions``
+     - The largest oxide voltage is 5.357 to 5.390 V (slow, 105 C), against 5.56 to 5.61 V before, and no decision of 40 is wrong at any of the 15 points, including one input at VSS with the other at 0.7 VDD.
+   * - ``comparator`` at each corner's own supply and temperature
+     - ``make datasheet-runs`` (run ``build/studies/datasheet_comparator``, commit 88e8790)
+     - Steady switched charge 14.6 (slow), 16.7 (tt) and 20.9 fF (fast) a cycle, over the plan's 15 fF at tt and fast (``comparator_charge`` in ``signoff/pending``). Charge drawn from CLK 4.1 to 4.6 fF x VDD a cycle. Clock-to-flag delay 3.8 to 10.2 ns (slow).
+   * - ``offset``, 30 samples each
+     - ``make comparator-mismatch`` (run ``build/studies/mismatch_offset``)
+     - Mean -7.0 mV (tt), -5.6 mV (slow) and -8.2 mV (fast), sigma 23.0, 22.9 and 23.5 mV, extremes -56.3 and +39.5 mV, against a sigma of 37 to 38.5 mV with one device a side.
+   * - ``low_input``, slow, 30 samples
+     - ``make comparator-mismatch``
+     - No sample decides high with both PK inputs from 0 V to 150 mV below REF at 0.6 V.
+   * - ``link_fault``, primary open and shorted, every corner, -40 and 105 C
+     - sign-off row ``flag_link_fault``
+     - OK stays at or under 0.36 mV over the whole DATA-high bit at all 12 points. With the primary open the core latches with one node at 2.7 to 5.2 V and the other near VSS, and its PK hold stays under 0.03 V.
+   * - ``link_fault``, secondary shorted, each corner's own supply
+     - ``make datasheet-runs`` (run ``build/studies/datasheet_secondary``)
+     - The core runs at 399 (slow), 420 (tt) and 443 MHz (fast) on the leakage inductance, with 2.32 to 4.83 V of differential amplitude, and OK stays high. OK cannot see this fault, and the datasheet says so.
+   * - ``standby``, fast
+     - sign-off row ``idd_disabled`` (stretch)
+     - 5.88 uA keyed off, against 4.64 uA before, over the stretch limit of 5 uA (``idd_disabled_stretch`` in ``signoff/pending``).
+   * - ``keying``, every corner, -40 and 105 C, and 10 mismatch samples at tt
+     - sign-off rows ``function``, ``function_typical``, ``flag_latency_on`` and ``flag_latency_off``
+     - No bit in error. The flag rises within 71.2 ns (slow, 105 C) and falls within 156.5 ns (slow, -40 C), against 69.4 and 122.0 ns before, because each 0.6 pF hold droops for 120 ns.
+
+The detector bench at the sign-off corners (sign-off run) and at the sf and fs crossings (``make crossings``), each at -40 and 105 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Flag threshold, 2.7 V (V)
+     - Flag threshold, 5.25 V (V)
+     - Idle margin, 2.7 V (V)
+     - Reference current from VDD, 5.25 V (uA)
+   * - tt
+     - 0.94 to 1.12
+     - 1.21 to 1.45
+     - 0.28 to 0.32
+     - 0.35 to 0.39
+   * - slow
+     - 0.94 to 1.12
+     - 1.27 to 1.50
+     - 0.28 to 0.32
+     - 0.30 to 0.34
+   * - fast
+     - 0.93 to 1.11
+     - 1.16 to 1.41
+     - 0.28 to 0.32
+     - 0.42 to 0.47
+   * - sf
+     - 0.95 to 1.14
+     - 1.24 to 1.49
+     - 0.29 to 0.33
+     - 0.35 to 0.39
+   * - fs
+     - 0.91 to 1.07
+     - 1.19 to 1.41
+     - 0.27 to 0.30
+     - 0.35 to 0.39
+
+Every point holds ``flag_threshold`` (at most 1.56 V) and ``detector_idle_margin`` (at least 0.25 V). VTH draws at most 4.8 fA (fs, 5.25 V), a gate leakage. The 30-sample keying study (``make mismatch``) was not repeated on these cells.
+
+The sign-off run's stamp reads "88e8790 with uncommitted changes". The changes not yet committed when it ended were the Makefile's package and mismatch targets, ``sablo/datasheet.py`` and its tests, and documents. No cell, bench or configuration differed from commit 88e8790.

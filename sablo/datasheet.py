@@ -549,7 +549,11 @@ def read_study(root, folder, bench, target, corners, names):
                 f"{folder}/spec/{bench}/{run_folder.name}/run.log reports '{failures[0]}'; "
                 f"mend the run, then run `make {target}` again"
             )
+        # Take the post measurement's figures too, where the bench has one
         figures = read_figures(log)
+        post = run_folder / "post.log"
+        if post.is_file():
+            figures.update(read_figures(post))
         lacking = [name for name in names if name not in figures]
         if lacking:
             raise DatasheetError(
@@ -1194,9 +1198,9 @@ def section_specification(inputs):
         "27 C and code 2 where a row has several, and the minimum and maximum run over the three "
         "sign-off corners at the temperatures, supplies and samples of the row only. The "
         "crossings of the ranges (sf and fs, passives against transistors, supply against "
-        "process) reach further, for example a flag fall of 134.9 ns and a tank node of "
-        "-0.143 V on the cells before the flag-path changes, and are recorded in *Verification "
-        "beyond sign-off*, section *Crossings of the ranges*. A row that is not met stands in "
+        "process) reach further, for example a flag fall of 171.5 ns (ff with res and cap high, "
+        "5.25 V) and a tank node of -0.146 V (ss with res and cap low, 5.25 V), and are recorded "
+        "with their run in *Verification beyond sign-off*, section *Crossings of the ranges*. A row that is not met stands in "
         "``signoff/pending`` with its best figure and the reason."
     )
     lines += corners_table(inputs.signoff)
@@ -1375,8 +1379,8 @@ def section_flag(inputs):
         f"with {value_range(amplitudes)} V of differential amplitude, and OK "
         + ("stays high" if flagged else "does not stay low")
         + f" although nothing crosses the barrier ({inputs.secondary_run.ref()}, which simulates "
-        f"{source_words(inputs, inputs.studies, 'link_fault')}). Only the receiver can detect "
-        "that fault."
+        f"{source_words(inputs, inputs.studies, 'link_fault')}). Only a receiver on the "
+        "secondary side can see that fault."
     )
 
     # Offset

@@ -246,8 +246,8 @@ def study_logs(root):
             droop = 110 if corner == "fast" else 26
             write(folder / f"spec/startup/{where}/run.log",
                   f"idd_peak_ma = {droop / 3.3:.1f}\nidd_start_ma = 25\nvdd_droop_mv = {droop}\n")
-            write(folder / f"spec/keying/{where}/run.log",
-                  f"vdd_droop_mv = {droop - 5}\nerrors = 0\namplitude_v = 2.3\n")
+            write(folder / f"spec/keying/{where}/run.log", f"vdd_droop_mv = {droop - 5}\n")
+            write(folder / f"spec/keying/{where}/post.log", "errors = 0\namplitude_v = 2.3\n")
     write(folder / "spec/table.md", table_md([
         ("differential peak tank amplitude at every corner, at both ends of the temperature range",
          "met on the schematic"),
