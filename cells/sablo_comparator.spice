@@ -49,12 +49,12 @@ xreset_down reset_low out_pk out_ref VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0
 * Each pull-up reaches its latch node through a guard with its gate on
 * VSS, which keeps the pull-up's drain at least one threshold over VSS, so
 * a precharged node over VDD never faces a latch node at VSS.
-xlatch_set set_high set_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice minimum, so the stack with xset_guard overpowers xkeep_n at slow, 2.7 V
-xlatch_reset reset_high reset_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches xlatch_set
-xset_guard ok_hold VSS set_high VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches xlatch_set
-xreset_guard ok_n VSS reset_high VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches xlatch_set
+xlatch_set set_high set_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.26 l=0.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three times minimum, so the stack with xset_guard overpowers xkeep_n at sf, 2.7 V, -40 C, where W 0.84 um never flipped the latch
+xlatch_reset reset_high reset_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.26 l=0.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ matches xlatch_set
+xset_guard ok_hold VSS set_high VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.26 l=0.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ matches xlatch_set
+xreset_guard ok_n VSS reset_high VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.26 l=0.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ matches xlatch_set
 xhold_p ok_n ok_hold VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xhold_n ok_n ok_hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak enough for xlatch_reset and its guard to overpower at slow, 2.7 V; at L 3 um OK fell late and the latch nodes rose higher
+xhold_n ok_n ok_hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak enough for xlatch_reset and its guard to overpower at sf and slow, 2.7 V; at L 3 um OK fell late and the latch nodes rose higher
 xkeep_p ok_hold ok_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xkeep_n ok_hold ok_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xhold_n
 
