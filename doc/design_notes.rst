@@ -146,3 +146,14 @@ Straps under their currents
 
 Ballast estimated 60 K above the die
    Each ballast side dissipates about 4 mW at 5.25 V, fast (7.7 mA rms), which two 5.73 by 1.5 um pieces took in 17 um2 of poly, an estimated 60 K over the die through the field oxide. Each side is now four pieces of 5.73 by 4.29 um in parallel, 98 um2 in all, at the same 79 ohm, because one piece of 5.73 um width is 72.8 ohm of heads and 56.6 ohm a micron of body at tt. The estimated rise is 12 K. The amplitude is 3.053 V at tt and 2.244 V at slow, 105 C, and the peak abs(Vgs) 5.265 V at fast, -40 C (start-up bench on the extracted cells of commit 0d76931), against 3.06, 2.25 and 5.26 V before.
+
+Comparator latch at sf, -40 C, 2.7 V
+   At the sf crossing, at -40 C and 2.7 V, the comparator bench made 12 wrong decisions of 40 and drew 169.6 fF a cycle, against about 15 fF at the other crossings (``make crossings``, on the cells of commit 2b37851). The StrongARM decided right, and set_n and reset_n never overlapped. The slow PMOS pull-up of the SR latch, W 0.84 um in series with its guard, lifted its latch node against the fast NMOS keeper only to about 1.2 V before the clock fell, so the latch fell back every cycle and the OK inverter drew crowbar current on the way. The pull-ups and guards are now W 1.26 um. The attempts, on copies of the sign-off decks:
+
+   1. NMOS sinks gated from the StrongARM outputs, pulling the other latch node down, mended sf but made 3 wrong decisions at slow, 2.7 V, 105 C, because their gate load slowed the decision, and switched 22.69 fF a cycle at fast.
+   2. The same sinks with their sources on the other output made 5 wrong decisions over three points.
+   3. Pull-ups and guards of W 1.68 um decided right at sf, slow and fast, with an oxide stress of 5.410 V and 22.08 fF a cycle.
+   4. W 1.26 um decided right at all 12 sign-off points and all 16 crossing points, with an oxide stress of at most 5.403 V (ss with res and cap low, 105 C) and 21.47 fF a cycle at fast, 5.25 V, 105 C. This was kept.
+   5. W 1.05 um also passed sf and slow, 2.7 V, 105 C, so W 0.84 um was at the edge and W 1.26 um leaves one step of margin.
+
+   The comparator bench judges some decisions whose input steps 2.5 ns into the evaluation. At slow, 2.7 V, 105 C the StrongARM resolves 5 to 6 ns after the clock edge, so attempts 1 and 2, which loaded its outputs, failed there first. The bench was left as it is, since it asks the comparator to decide before its input moves. The case is kept as the studies row ``comparator_decisions_crossings``.
