@@ -136,7 +136,7 @@ Reference loading VTH
    The replica diodes drew 0.09 to 0.45 uA from VTH. Fed through 1.26 Mohm (a 0.6 VDD divider of a few microamperes) at ff, 105 C, the idle margin fell from 0.50 to 0.12 V and the flag fired at 0.45 V of amplitude, while a divider stiff enough for the benches' 1 kohm would draw 1.26 mA that no figure counted. An NMOS follower with its gate on VTH now makes the NMOS half from VDD. Its drain current is mirrored four times into VCOPY and returned through an NMOS diode that shares the follower's source, so VCOPY copies VTH within about 0.1 V and feeds the PMOS replica from VDD. A native NMOS follower feeding the PMOS diode was tried first, on operating points only. It lost about half of the PMOS half's tracking of the N to P skew, and its own drop added 0.3 to 0.5 V, so it was not kept. A PMOS follower on VTH gives VTH plus its drop, the wrong sign for that tracking. VTH now draws under 1 pA, every bench feeds it through 1 Mohm, and the reference draws 0.10 to 0.47 uA from VDD.
 
 Keyed-off current over the stretch limit
-   The comparator changes that keep every oxide within 5.5 V raise its switched charge, and the reference now draws from VDD. The keyed-off current at fast, 5.25 V, 105 C is 5.88 uA against the stretch limit of 5 uA (standby bench, on the cells of commit 620cd9a). The rating and a VTH that drives gates only come first, so the stretch row is printed as it stands and listed in ``signoff/pending``.
+   The comparator changes that keep every oxide within 5.5 V raise its switched charge, and the reference now draws from VDD. The keyed-off current at fast, 5.25 V, 105 C is 5.88 uA against the stretch limit of 5 uA (standby bench, on the cells of commit 620cd9a), and 6.05 uA once the latch pull-ups were widened for the sf crossing (sign-off run of commit dccd18e). The rating and a VTH that drives gates only come first, so the stretch row is printed as it stands and listed in ``signoff/pending``.
 
 Core and header without the HV N-tip implant
    Read with gdstk, the GDS of ``sablo_core`` had 70 um2 and ``sablo_header`` 2 um2 of 5 V NMOS gate outside hvntm (125/20), while the tank's trim rows had it. Magic generates hvntm when it writes a GDS and ignores it when it reads one, so DRC and LVS passed a layout that could not be made as drawn. hvntm is now drawn 0.185 um around every 5 V NMOS diffusion, kept off p+ diffusion, as Magic draws it. ``layout/check_implants.py`` (``make implants``, run by ``make test``) reads each drawn GDS and fails on a gate outside hvi or an NMOS gate outside hvntm.

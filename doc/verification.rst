@@ -439,7 +439,7 @@ Supply through a package
 
 Every row holds with the package, so the IP contains no decoupling and needs none of its own. The chip's usual decoupling on VDD only lowers the droop.
 
-The run was repeated on 2026-12-26 with the core, header and tank extracted and the detector and comparator schematics of the repaired flag path (``make supply``, stamped run ``build/studies/supply`` of commit 88e8790). Besides each corner's own supply, it covers the points of the 5.25 V rows at slow as well.
+The run was repeated on 2026-12-26 with the core, header and tank extracted and the detector and comparator schematics of the repaired flag path (``make supply``, stamped run ``build/studies/supply`` of commit dccd18e, with the comparator's latch pull-ups at W 1.26 um). Besides each corner's own supply, it covers the points of the 5.25 V rows at slow as well.
 
 .. list-table::
    :header-rows: 1
@@ -456,7 +456,7 @@ The run was repeated on 2026-12-26 with the core, header and tank extracted and 
      - 2.6 to 3.3
      - 13 to 24
      - 2.24 to 2.41
-     - 57.3 to 71.2, 124.2 to 156.5
+     - 55.7 to 70.4, 123.4 to 155.0
      - 0
    * - slow, 5.25 V
      - 22.3 to 32.1
@@ -470,7 +470,7 @@ The run was repeated on 2026-12-26 with the core, header and tank extracted and 
      - 21.9 to 23.5
      - 62 to 107
      - 4.96 to 5.25
-     - 34.5 to 39.8, 116.4 to 121.7
+     - 34.1 to 39.6, 116.2 to 121.4
      - 0
 
 Every row that applies at these corners holds with the package, and the lowest tank node is -0.128 V, so the IP still needs no decoupling of its own. ``signoff sim`` also judges the rows that the specification sets at tt alone (``amplitude_typical``, ``idd_enabled``) at slow and fast, and reports them missed there, so the target stamps the run whatever its status and the datasheet reads only the rows that apply.
@@ -858,6 +858,318 @@ The start-up bench runs 30 fixed-seed mismatch samples at slow and at fast, each
 
 Every sample meets the amplitude and start-up limits. Over the samples the amplitude spreads by under 0.4% and the frequency by under 0.03%. On average the samples start sooner than the same corner without mismatch, with a mean t90 of 31.9 ns against 36.5 ns at slow and 20.5 ns against 21.7 ns at fast. The pair's mismatch adds an imbalance of its own to the 30 uV seed, which probably explains it, but this was not checked further.
 
+
+Sweeps after the repairs
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make sweeps SWEEP_JOBS=3`` was run again on 2026-12-26, beside the sign-off runs, on the per-node detector, the VTH copy, the comparator with its shields and guards (latch pull-ups still at W 0.84 um), the spread ballast and the widened straps. The supply sweep is stamped 33bc2ee, the trim sweep 88e8790 and the mismatch sweep d0bd970, with documents, the datasheet script and the Makefile uncommitted beside the first two. The cells, layout, benches, model and configuration that the sweeps read are the same at the three commits apart from comments, and differ from the sign-off run of dccd18e only in the comparator's latch pull-ups, which none of these figures depends on. It exited 0, and no point misses a limit. These tables supersede the ones above, and ``make sweep-tables`` printed them.
+
+The smallest amplitude is 2.24 V (slow, 2.7 V, 105 C), the longest start-up 45.5 ns at the same point, and the worst model amplitude error 2.22% (fast, 5.25 V, -40 C). The ballast kept its 79 ohm, so the amplitude moved by 0.01 V at the two points compared (2.25 to 2.24 V at slow, 2.7 V, 105 C, and 3.06 to 3.05 V at tt, 3.3 V, 27 C), and the wider straps lower the carrier at tt, 3.3 V, 27 C from 299.9 to 299.2 MHz.
+
+Supply and temperature, start-up bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, supply
+     - Amplitude (V), -40, 27, 105 C
+     - Frequency (MHz)
+     - Current oscillating (mA), -40, 27, 105 C
+     - Current, first 20 ns (mA)
+     - Peak current (mA)
+     - t90 (ns)
+   * - tt, 2.7 V
+     - 2.49, 2.41, 2.32
+     - 299.6 to 299.8
+     - 2.89, 2.84, 2.82
+     - 3.4 to 4.0
+     - 6.1 to 7.7
+     - 28.2 to 38.1
+   * - tt, 3.3 V
+     - 3.14, 3.05, 2.94
+     - 298.8 to 299.6
+     - 4.48, 4.35, 4.24
+     - 7.5 to 7.8
+     - 9.6 to 12.0
+     - 21.6 to 31.4
+   * - tt, 4.2 V
+     - 4.08, 3.97, 3.84
+     - 298.5 to 299.5
+     - 7.38, 7.08, 6.78
+     - 13.9 to 14.6
+     - 16.3 to 20.7
+     - 19.9 to 27.9
+   * - tt, 5.25 V
+     - 5.13, 5.00, 4.85
+     - 298.5 to 299.5
+     - 11.46, 10.91, 10.29
+     - 22.2 to 23.5
+     - 25.6 to 33.3
+     - 18.2 to 24.6
+   * - slow, 2.7 V
+     - 2.41, 2.33, 2.24
+     - 284.9 to 285.0
+     - 2.65, 2.60, 2.58
+     - 2.6 to 3.3
+     - 5.8 to 7.4
+     - 34.9 to 45.5
+   * - slow, 3.3 V
+     - 3.07, 2.97, 2.86
+     - 284.3 to 284.8
+     - 4.14, 4.00, 3.91
+     - 6.6 to 7.0
+     - 9.1 to 11.7
+     - 26.2 to 36.6
+   * - slow, 4.2 V
+     - 3.99, 3.88, 3.75
+     - 284.0 to 284.7
+     - 6.89, 6.57, 6.30
+     - 12.8 to 14.4
+     - 15.5 to 19.8
+     - 22.6 to 31.2
+   * - slow, 5.25 V
+     - 5.02, 4.90, 4.74
+     - 284.0 to 284.8
+     - 10.81, 10.18, 9.66
+     - 21.1 to 23.8
+     - 24.4 to 31.9
+     - 20.9 to 29.4
+   * - fast, 2.7 V
+     - 2.56, 2.49, 2.40
+     - 315.6 to 316.2
+     - 3.17, 3.12, 3.09
+     - 4.4 to 4.7
+     - 6.4 to 8.1
+     - 22.1 to 31.4
+   * - fast, 3.3 V
+     - 3.22, 3.13, 3.03
+     - 314.7 to 315.9
+     - 4.89, 4.72, 4.62
+     - 8.4 to 8.5
+     - 10.3 to 12.5
+     - 18.9 to 26.6
+   * - fast, 4.2 V
+     - 4.17, 4.07, 3.94
+     - 314.2 to 315.7
+     - 8.02, 7.62, 7.33
+     - 14.7 to 15.0
+     - 17.3 to 21.8
+     - 15.8 to 23.4
+   * - fast, 5.25 V
+     - 5.24, 5.12, 4.97
+     - 314.3 to 315.8
+     - 12.35, 11.63, 11.05
+     - 22.5 to 23.6
+     - 26.9 to 34.6
+     - 15.7 to 21.7
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, supply
+     - Model amplitude (V), -40, 27, 105 C
+     - Amplitude error, worst (%)
+     - Model frequency (MHz)
+     - Frequency error, worst (%)
+   * - tt, 2.7 V
+     - 2.49, 2.42, 2.33
+     - 0.42
+     - 299.0 to 299.5
+     - 0.20
+   * - tt, 3.3 V
+     - 3.15, 3.06, 2.95
+     - 0.31
+     - 298.1 to 299.1
+     - 0.25
+   * - tt, 4.2 V
+     - 4.08, 3.97, 3.85
+     - 0.22
+     - 297.6 to 298.8
+     - 0.29
+   * - tt, 5.25 V
+     - 5.13, 5.01, 4.86
+     - 0.18
+     - 297.4 to 298.6
+     - 0.36
+   * - slow, 2.7 V
+     - 2.42, 2.34, 2.25
+     - 0.48
+     - 284.1 to 284.5
+     - 0.28
+   * - slow, 3.3 V
+     - 3.07, 2.98, 2.87
+     - 0.36
+     - 283.1 to 284.0
+     - 0.41
+   * - slow, 4.2 V
+     - 3.99, 3.89, 3.75
+     - 0.26
+     - 282.6 to 283.7
+     - 0.49
+   * - slow, 5.25 V
+     - 5.02, 4.90, 4.75
+     - 0.21
+     - 282.4 to 283.5
+     - 0.57
+   * - fast, 2.7 V
+     - 2.57, 2.49, 2.41
+     - 0.36
+     - 315.5 to 316.2
+     - 0.02
+   * - fast, 3.3 V
+     - 3.23, 3.14, 3.03
+     - 0.25
+     - 314.8 to 315.8
+     - 0.02
+   * - fast, 4.2 V
+     - 4.11, 4.07, 3.94
+     - 1.48
+     - 314.3 to 315.5
+     - 0.06
+   * - fast, 5.25 V
+     - 5.12, 5.11, 4.97
+     - 2.22
+     - 314.2 to 315.4
+     - 0.12
+
+Trim code:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - Amplitude (V)
+     - Frequency (MHz)
+     - Model amplitude (V)
+     - Amplitude error (%)
+     - Model frequency (MHz)
+     - Frequency error (%)
+   * - tt, code 0
+     - 3.06
+     - 308.1
+     - 3.06
+     - 0.16
+     - 307.4
+     - 0.23
+   * - tt, code 1
+     - 3.06
+     - 303.6
+     - 3.06
+     - 0.19
+     - 302.9
+     - 0.22
+   * - tt, code 2
+     - 3.05
+     - 299.2
+     - 3.06
+     - 0.21
+     - 298.6
+     - 0.21
+   * - tt, code 3
+     - 3.05
+     - 295.1
+     - 3.06
+     - 0.24
+     - 294.5
+     - 0.21
+   * - slow, code 0
+     - 2.42
+     - 293.8
+     - 2.43
+     - 0.25
+     - 292.9
+     - 0.31
+   * - slow, code 1
+     - 2.42
+     - 289.2
+     - 2.42
+     - 0.29
+     - 288.4
+     - 0.29
+   * - slow, code 2
+     - 2.41
+     - 284.9
+     - 2.42
+     - 0.33
+     - 284.1
+     - 0.28
+   * - slow, code 3
+     - 2.41
+     - 280.8
+     - 2.42
+     - 0.36
+     - 280.0
+     - 0.27
+   * - fast, code 0
+     - 4.97
+     - 324.7
+     - 4.98
+     - 0.12
+     - 324.3
+     - 0.13
+   * - fast, code 1
+     - 4.97
+     - 320.1
+     - 4.98
+     - 0.13
+     - 319.7
+     - 0.13
+   * - fast, code 2
+     - 4.97
+     - 315.8
+     - 4.97
+     - 0.14
+     - 315.4
+     - 0.12
+   * - fast, code 3
+     - 4.96
+     - 311.6
+     - 4.97
+     - 0.15
+     - 311.2
+     - 0.12
+
+Start-up over mismatch:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Figure
+     - Mean
+     - Sigma
+     - Worst
+   * - slow, 30 samples
+     - Amplitude (V)
+     - 2.413
+     - 0.0009
+     - 2.410 (sample 25)
+   * - slow, 30 samples
+     - t90 (ns)
+     - 32.1
+     - 1.62
+     - 35.3 (sample 3)
+   * - slow, 30 samples
+     - Frequency (MHz)
+     - 284.89
+     - 0.013
+     - 284.87 to 284.92
+   * - fast, 30 samples
+     - Amplitude (V)
+     - 4.966
+     - 0.0014
+     - 4.962 (sample 25)
+   * - fast, 30 samples
+     - t90 (ns)
+     - 20.2
+     - 0.91
+     - 21.7 (sample 13)
+   * - fast, 30 samples
+     - Frequency (MHz)
+     - 315.75
+     - 0.015
+     - 315.73 to 315.78
+
 Comparator and detector changes
 -------------------------------
 
@@ -973,7 +1285,7 @@ KLU gives the sparse solver's figures to every printed digit. The 50 ps step mov
 Flag path within ratings and under link faults
 ----------------------------------------------
 
-The comparator now keeps every gate oxide within 5.5 V, the detector answers to the lower of two per-node peaks, and its reference draws from VDD so that VTH drives gates only (design notes, *Comparator nodes beyond the rails*, *Flag high with an open primary* and *Reference loading VTH*). Every bench feeds VTH through 1 Mohm, and the comparator block benches load PKP and PKN with the detector's 0.61 pF and REF with its 2.8 Mohm. The sign-off run of 2026-12-26 at commit 88e8790 (``make test``) holds the new rows, and the runs below add to it. All simulate the detector and comparator from their schematics, with the core, header and tank extracted where the bench has them.
+The comparator now keeps every gate oxide within 5.5 V, the detector answers to the lower of two per-node peaks, and its reference draws from VDD so that VTH drives gates only (design notes, *Comparator nodes beyond the rails*, *Flag high with an open primary* and *Reference loading VTH*). Every bench feeds VTH through 1 Mohm, and the comparator block benches load PKP and PKN with the detector's 0.61 pF and REF with its 2.8 Mohm. The sign-off run of 2026-12-26 at commit dccd18e (``make test``), with the comparator's latch pull-ups at W 1.26 um (design notes, *Comparator latch at sf, -40 C, 2.7 V*), holds the new rows, and the runs below add to it. All simulate the detector and comparator from their schematics, with the core, header and tank extracted where the bench has them.
 
 .. list-table::
    :header-rows: 1
@@ -983,28 +1295,28 @@ The comparator now keeps every gate oxide within 5.5 V, the detector answers to 
      - Result
    * - ``comparator``, every corner at 5.25 V, -40, 27 and 105 C, and at 2.7 V, -40 and 105 C
      - sign-off rows ``comparator_gate_stress`` and ``comparator_decisions``
-     - The largest oxide voltage is 5.357 to 5.390 V (slow, 105 C), against 5.56 to 5.61 V before, and no decision of 40 is wrong at any of the 15 points, including one input at VSS with the other at 0.7 VDD.
-   * - ``comparator`` at each corner's own supply and temperature
-     - ``make datasheet-runs`` (run ``build/studies/datasheet_comparator``, commit 88e8790)
-     - Steady switched charge 14.6 (slow), 16.7 (tt) and 20.9 fF (fast) a cycle, over the plan's 15 fF at tt and fast (``comparator_charge`` in ``signoff/pending``). Charge drawn from CLK 4.1 to 4.6 fF x VDD a cycle. Clock-to-flag delay 3.8 to 10.2 ns (slow).
+     - The largest oxide voltage is 5.375 to 5.399 V (fast, 105 C), against 5.56 to 5.61 V before, and no decision of 40 is wrong at any of the 15 points, including one input at VSS with the other at 0.7 VDD.
+   * - ``comparator``, every corner at 2.7 and 5.25 V, -40 and 105 C
+     - ``make datasheet-runs`` (run ``build/studies/datasheet_comparator``, commit dccd18e, with the latch pull-ups at W 1.26 um)
+     - Steady switched charge 15.2 to 17.0 fF a cycle at 2.7 V and 19.8 to 21.5 fF at 5.25 V (fast, 105 C), over the plan's 15 fF everywhere (``comparator_charge`` in ``signoff/pending``). Charge drawn from CLK 4.07 to 4.64 fF x VDD a cycle. Clock-to-flag delay 2.5 to 10.6 ns (slow, 2.7 V, 105 C).
    * - ``offset``, 30 samples each
      - ``make comparator-mismatch`` (run ``build/studies/mismatch_offset``)
-     - Mean -7.0 mV (tt), -5.6 mV (slow) and -8.2 mV (fast), sigma 23.0, 22.9 and 23.5 mV, extremes -56.3 and +39.5 mV, against a sigma of 37 to 38.5 mV with one device a side.
+     - Mean -6.5 mV (tt), -6.1 mV (slow) and -7.5 mV (fast), sigma 23.0, 22.8 and 23.5 mV, extremes -55.6 and +38.7 mV, against a sigma of 37 to 38.5 mV with one device a side (commit 1ca20ae).
    * - ``low_input``, slow, 30 samples
      - ``make comparator-mismatch``
      - No sample decides high with both PK inputs from 0 V to 150 mV below REF at 0.6 V.
    * - ``link_fault``, primary open and shorted, every corner, -40 and 105 C
      - sign-off row ``flag_link_fault``
-     - OK stays at or under 0.36 mV over the whole DATA-high bit at all 12 points. With the primary open the core latches with one node at 2.7 to 5.2 V and the other near VSS, and its PK hold stays under 0.03 V.
+     - OK stays at or under 0.39 mV over the whole DATA-high bit at all 12 points. With the primary open the core latches with one node at 2.7 to 5.2 V and the other near VSS, and its PK hold stays under 0.03 V.
    * - ``link_fault``, secondary shorted, each corner's own supply
      - ``make datasheet-runs`` (run ``build/studies/datasheet_secondary``)
      - The core runs at 399 (slow), 420 (tt) and 443 MHz (fast) on the leakage inductance, with 2.32 to 4.83 V of differential amplitude, and OK stays high. OK cannot see this fault, and the datasheet says so.
    * - ``standby``, fast
      - sign-off row ``idd_disabled`` (stretch)
-     - 5.88 uA keyed off, against 4.64 uA before, over the stretch limit of 5 uA (``idd_disabled_stretch`` in ``signoff/pending``).
+     - 6.05 uA keyed off, against 4.64 uA before, over the stretch limit of 5 uA (``idd_disabled_stretch`` in ``signoff/pending``).
    * - ``keying``, every corner, -40 and 105 C, and 10 mismatch samples at tt
      - sign-off rows ``function``, ``function_typical``, ``flag_latency_on`` and ``flag_latency_off``
-     - No bit in error. The flag rises within 71.2 ns (slow, 105 C) and falls within 156.5 ns (slow, -40 C), against 69.4 and 122.0 ns before, because each 0.6 pF hold droops for 120 ns.
+     - No bit in error. The flag rises within 70.3 ns (slow, 105 C) and falls within 155.0 ns (slow, -40 C), against 69.4 and 122.0 ns before, because each 0.6 pF hold droops for 120 ns.
 
 The detector bench at the sign-off corners (sign-off run) and at the sf and fs crossings (``make crossings``), each at -40 and 105 C:
 
@@ -1044,4 +1356,4 @@ The detector bench at the sign-off corners (sign-off run) and at the sf and fs c
 
 Every point holds ``flag_threshold`` (at most 1.56 V) and ``detector_idle_margin`` (at least 0.25 V). VTH draws at most 4.8 fA (fs, 5.25 V), a gate leakage. The 30-sample keying study (``make mismatch``) was not repeated on these cells.
 
-The sign-off run's stamp reads "88e8790 with uncommitted changes". The changes not yet committed when it ended were the Makefile's package and mismatch targets, ``sablo/datasheet.py`` and its tests, and documents. No cell, bench or configuration differed from commit 88e8790.
+The sign-off run's stamp reads "dccd18e with uncommitted changes". The changes not yet committed when it ended were documents and the reasons in ``signoff/pending``. No cell, bench or configuration differed from commit dccd18e. The same holds for the runs of ``make datasheet-runs`` and ``make supply``, stamped dccd18e, and for the offset run of ``make comparator-mismatch``, stamped 1ca20ae, whose uncommitted changes were documents only. The recorded sweeps (section *Recorded sweeps*) ran before the comparator's latch pull-ups were widened and are not repeated, since they measure the start-up amplitude, frequency and current, which the comparator does not touch.
