@@ -306,7 +306,7 @@ Every crossing holds every row's limit, and no keying bit is in error. The flag 
 - ``detector``: the smallest differential amplitude that raises the flag is 0.88 to 1.06 V at 2.7 V and 1.24 to 1.51 V at 5.25 V (sf, 105 C), against the single NMOS replica's 1.74 V there before. An idle PK sits 0.28 to 0.32 V below REF at 2.7 V, and the reference draws at most 0.43 uA from VTH.
 - ``comparator``: every decision is right, the clock-to-flag delay is 2.3 to 9.9 ns (ss with res low, 2.7 V, 105 C), and the steady switched charge is 12.7 to 17.05 fF a cycle, over the 15 fF budget at 5.25 V as at the fast sign-off corner. The oxide stress at 5.25 V is 5.55 to 5.61 V, which stands open as ``comparator_gate_stress``.
 
-After the flag-path repairs (per-node peaks, a reference fed from VDD, the comparator's shields and guards, the spread ballast and the widened straps), ``make crossings`` was run again on 2026-12-26 on the cells of commit 2b37851, with the core, header and tank extracted and the detector and comparator schematics. It now also runs the ``link_fault`` bench, with the primary open and shorted, at the first four crossings at 2.7 and 5.25 V (``build/studies/crossings_link_fault``). The table is printed by ``python3 -m sablo.sweep_tables --crossings``:
+After the flag-path repairs (per-node peaks, a reference fed from VDD, the comparator's shields and guards, the spread ballast and the widened straps), ``make crossings`` was run again on 2026-12-26 on the cells of commit 2b37851, with the core, header and tank extracted and the detector and comparator schematics. It found the comparator's latch failing at sf, -40 C, 2.7 V (last item below), which was mended in commit 1ca20ae, and ``make crossings`` was then run once more on the cells of commit dccd18e. The table and the items below are from that last run, except where an item names the first. It now also runs the ``link_fault`` bench, with the primary open and shorted, at the first four crossings at 2.7 and 5.25 V (``build/studies/crossings_link_fault``). The table is printed by ``python3 -m sablo.sweep_tables --crossings``:
 
 .. list-table::
    :header-rows: 1
@@ -325,7 +325,7 @@ After the flag-path repairs (per-node peaks, a reference fed from VDD, the compa
      - 28.2 to 38.1
      - 299.7 to 300.0
      - -0.047
-     - 53.5 to 61.2, 113.0 to 140.6
+     - 48.7 to 60.3, 112.2 to 136.8
      - 0
    * - sf, 5.25 V
      - 4.84 to 5.12
@@ -333,7 +333,7 @@ After the flag-path repairs (per-node peaks, a reference fed from VDD, the compa
      - 18.2 to 24.6
      - 298.6 to 299.6
      - -0.143
-     - 37.2 to 43.0, 133.4 to 142.1
+     - 36.7 to 42.6, 133.1 to 141.7
      - 0
    * - fs, 2.7 V
      - 2.32 to 2.49
@@ -341,7 +341,7 @@ After the flag-path repairs (per-node peaks, a reference fed from VDD, the compa
      - 28.2 to 38.2
      - 299.5 to 299.8
      - -0.020
-     - 48.8 to 61.8, 109.9 to 131.1
+     - 48.1 to 61.3, 109.4 to 130.4
      - 0
    * - fs, 5.25 V
      - 4.85 to 5.13
@@ -349,7 +349,7 @@ After the flag-path repairs (per-node peaks, a reference fed from VDD, the compa
      - 18.2 to 26.2
      - 298.5 to 299.6
      - -0.104
-     - 37.0 to 44.3, 133.1 to 140.9
+     - 36.6 to 44.0, 132.8 to 140.6
      - 0
    * - ss, res and cap low, 2.7 V
      - 2.33 to 2.50
@@ -357,7 +357,7 @@ After the flag-path repairs (per-node peaks, a reference fed from VDD, the compa
      - 26.8 to 36.2
      - 316.4 to 316.7
      - -0.027
-     - 50.6 to 61.4, 92.6 to 110.5
+     - 49.4 to 60.7, 91.9 to 109.2
      - 0
    * - ss, res and cap low, 5.25 V
      - 4.94 to 5.23
@@ -365,7 +365,7 @@ After the flag-path repairs (per-node peaks, a reference fed from VDD, the compa
      - 15.7 to 21.8
      - 314.4 to 315.9
      - -0.146
-     - 35.0 to 42.1, 109.0 to 113.1
+     - 34.6 to 41.7, 108.7 to 112.7
      - 0
    * - ff, res and cap high, 2.7 V
      - 2.31 to 2.47
@@ -373,7 +373,7 @@ After the flag-path repairs (per-node peaks, a reference fed from VDD, the compa
      - 29.6 to 40.1
      - 284.4 to 284.7
      - -0.021
-     - 49.9 to 61.5, 132.8 to 163.9
+     - 48.9 to 60.9, 132.2 to 162.9
      - 0
    * - ff, res and cap high, 5.25 V
      - 4.75 to 5.03
@@ -381,7 +381,7 @@ After the flag-path repairs (per-node peaks, a reference fed from VDD, the compa
      - 20.8 to 29.3
      - 284.0 to 284.8
      - -0.102
-     - 37.7 to 45.4, 162.3 to 171.5
+     - 37.3 to 45.0, 162.0 to 171.1
      - 0
    * - ff, 2.7 V
      - 2.40 to 2.56
@@ -389,7 +389,7 @@ After the flag-path repairs (per-node peaks, a reference fed from VDD, the compa
      - 22.1 to 31.4
      - 315.6 to 316.2
      - -0.038
-     - 43.9 to 54.0, 96.8 to 113.3
+     - 43.0 to 53.5, 96.3 to 112.5
      - 0
    * - ss, 5.25 V
      - 4.74 to 5.02
@@ -397,15 +397,15 @@ After the flag-path repairs (per-node peaks, a reference fed from VDD, the compa
      - 20.9 to 29.4
      - 284.0 to 284.8
      - -0.121
-     - 39.9 to 47.9, 150.6 to 161.8
+     - 39.4 to 47.5, 150.2 to 161.4
      - 0
 
-No keying bit is in error at any crossing, and every start-up and keying figure holds its row. The flag falls within 171.5 ns at most (ff with res and cap high, 5.25 V), against 250 ns, where the larger per-node holds droop for 120 ns. The lowest tank node is -0.146 V (ss with res and cap low, 5.25 V). The block benches at the first four crossings:
+No keying bit is in error at any crossing, and every start-up and keying figure holds its row. The flag falls within 171.1 ns at most (ff with res and cap high, 5.25 V), against 250 ns, where the larger per-node holds droop for 120 ns. The lowest tank node is -0.146 V (ss with res and cap low, 5.25 V). The block benches at the first four crossings:
 
 - ``tank``: code 2 is 5.14 pF with cap low and 6.46 pF with cap high, with a Q of 868 to 1318.
 - ``detector``: the smallest differential amplitude that raises the flag is 0.91 to 1.14 V at 2.7 V and 1.13 to 1.53 V at 5.25 V (ss with res and cap low, 105 C), against the row's 1.56 V. An idle lower PK sits 0.27 to 0.33 V below REF at 2.7 V (fs, -40 C, the lowest), and the reference draws 0.11 to 0.45 uA from VDD.
-- ``link_fault``: OK stays at or under 0.34 mV over the DATA-high bit with the primary open or shorted at all 32 points.
-- ``comparator``: at 5.25 V every decision is right and the oxide stress is 5.35 to 5.39 V. At 2.7 V every decision is right except at sf, -40 C, where 12 decisions of 40 are wrong and the steady charge is 169.6 fF a cycle, against 14.6 to 16.5 fF at the other points: after a 10 mV step the SR latch settles late or flips back. The keying bench at the same crossing makes no error, since its carrier drives PK far past REF. The case is listed in ``signoff/pending`` as ``comparator_sf_cold_low_supply`` (design notes, *Comparator latch at sf, -40 C, 2.7 V*).
+- ``link_fault``: OK stays at or under 0.37 mV over the DATA-high bit with the primary open or shorted at all 32 points.
+- ``comparator``: every decision is right at all 16 points (studies row ``comparator_decisions_crossings``), the oxide stress at 5.25 V is 5.37 to 5.40 V (ss with res and cap low, 105 C), the clock-to-flag delay is 2.6 to 10.2 ns, and the steady charge is 15.0 to 17.1 fF a cycle at 2.7 V and 19.8 to 21.6 fF at 5.25 V. In the first run, at sf, -40 C, 2.7 V, 12 decisions of 40 were wrong and the steady charge was 169.6 fF a cycle: after a 10 mV step the SR latch fell back, because its slow PMOS pull-ups could not overpower the fast NMOS keepers. The keying bench at the same crossing made no error, since its carrier drives PK far past REF. Wider pull-ups and guards mended it (design notes, *Comparator latch at sf, -40 C, 2.7 V*).
 
 Supply through a package
 ------------------------

@@ -1198,7 +1198,7 @@ def section_specification(inputs):
         "27 C and code 2 where a row has several, and the minimum and maximum run over the three "
         "sign-off corners at the temperatures, supplies and samples of the row only. The "
         "crossings of the ranges (sf and fs, passives against transistors, supply against "
-        "process) reach further, for example a flag fall of 171.5 ns (ff with res and cap high, "
+        "process) reach further, for example a flag fall of 171.1 ns (ff with res and cap high, "
         "5.25 V) and a tank node of -0.146 V (ss with res and cap low, 5.25 V), and are recorded "
         "with their run in *Verification beyond sign-off*, section *Crossings of the ranges*. A row that is not met stands in "
         "``signoff/pending`` with its best figure and the reason."
