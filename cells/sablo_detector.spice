@@ -8,7 +8,7 @@
 * width is doubled to keep the current density, and with it the drop, that
 * the NMOS replica copies. Each hold droops for a whole period between
 * pulses, and the comparator sees the lower node, so the hold is 0.6 pF
-* where 0.4 pF raised the flag threshold by 15 mV at 5.25 V, 105 C.
+* where 0.4 pF raised the flag threshold by 15 mV at 5.25 V, 105 C (detector bench).
 xmdp OUTP OUTP PKP VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ drain fingers inside, to keep the tank node's junction small
 xrpkp PKP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=200.04 $ 200 kohm, the pair loads the tank by under 0.6 % of its loss
 xcpkp PKP VSS sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3 $ 0.6 pF, 120 ns droop with xrpkp, top plate on PKP
