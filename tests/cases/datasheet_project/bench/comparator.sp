@@ -1,3 +1,0 @@
-Test case comparator
-.include ../cells/sablo_comparator.spice
-.end

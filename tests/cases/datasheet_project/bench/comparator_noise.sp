@@ -1,3 +1,0 @@
-Test case comparator_noise
-.include ../cells/sablo_comparator.spice
-.end

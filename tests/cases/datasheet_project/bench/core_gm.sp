@@ -1,3 +1,0 @@
-Test case core_gm
-.include ../cells/sablo_core.spice
-.end

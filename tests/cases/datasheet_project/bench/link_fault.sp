@@ -1,3 +1,0 @@
-Test case link fault
-.include ../cells/sablo_top.spice
-.end

@@ -1,3 +1,0 @@
-Test case offset
-.include ../cells/sablo_comparator.spice
-.end

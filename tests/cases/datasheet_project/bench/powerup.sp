@@ -1,3 +1,0 @@
-Test case powerup
-.include ../cells/sablo_top.spice
-.end

@@ -1,3 +1,0 @@
-Test case standby
-.include ../cells/sablo_top.spice
-.end

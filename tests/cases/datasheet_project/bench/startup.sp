@@ -1,3 +1,0 @@
-Test case startup
-.include ../cells/sablo_top.spice
-.end

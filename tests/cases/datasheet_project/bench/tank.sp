@@ -1,3 +1,0 @@
-Test case tank
-.include ../cells/sablo_tank.spice
-.end
