@@ -1,7 +1,7 @@
 Current density of the drawn cells
 ==================================
 
-Every strap, via array and lane on a current path of ``sablo_core``, ``sablo_header`` and ``sablo_tank`` is sized from the currents of the start-up bench at 5.25 V, and the poly ballast is rated for its dissipation. The detector and comparator are not drawn yet and are not covered here.
+Every strap, via array and lane on a current path of ``sablo_core``, ``sablo_header`` and ``sablo_tank`` is sized from the currents of the start-up bench at 5.25 V, and the poly ballast is rated for its dissipation. The diode path of ``sablo_detector`` is covered in its own section at the end. The comparator is not drawn yet and is not covered here.
 
 Currents
 --------
@@ -425,3 +425,92 @@ The currents that the layout was sized for are bounded by rows of the project's 
    * - ``startup.i_unit2_rms_ma``
      - 8.4 mA
      - 2x trim unit riser, metal3
+
+Detector
+--------
+
+Only the diode path of ``sablo_detector`` carries more than a few microamperes. Each tank node drives the gate and drain of its diode, and the diode's source tops up its hold once a carrier period, so the current at OUTP (or OUTN) is the gate's displacement current and the hold's charge pulses. The replicas and the reference network draw under 0.5 uA (``replica_ua`` of the detector bench) and are drawn at the kit's minimum widths.
+
+The currents come from a start-up run at fast, 5.25 V, -40 and 105 C with the core, header, tank and detector extracted, made on the layout before it was committed. A copy of the extracted detector is fed through ammeters from the voltages at OUTP, OUTN, VTH and VDD, as the start-up bench does for the other cells, and the average and rms are taken over the oscillating window (400 to 500 ns). The start-up bench itself does not print these currents yet. The average over the first 200 ns, while the holds charge, is larger and is the one used below.
+
+.. list-table:: Diode currents at fast, 5.25 V (uA)
+   :header-rows: 1
+
+   * - Current
+     - -40 C
+     - 105 C
+   * - Average at OUTP or OUTN, 400 to 500 ns
+     - 22.7
+     - 20.2
+   * - Average at OUTP or OUTN, 0 to 200 ns
+     - 31.9
+     - 29.9
+   * - Rms at OUTP or OUTN, 400 to 500 ns
+     - 127
+     - 115
+   * - Peak at OUTP or OUTN, whole run
+     - 1870
+     - 1428
+
+Each segment below is given the whole current of one diode, 0.032 mA average and 0.127 mA rms, although a strip carries a third or a half of it. The margin is taken on the binding figure, as above.
+
+.. list-table:: Diode path against the derated limits
+   :header-rows: 1
+
+   * - Segment
+     - Layer
+     - Width or cuts
+     - Limit (mA)
+     - Margin
+   * - OUT pin and landing
+     - metal3
+     - 3.45 um
+     - 29.3 rms
+     - 23000%
+   * - Landing to gate bar
+     - via2, via1
+     - 16, 20
+     - 4.38, 3.30
+     - 2500%
+   * - Gate bar under the fingers
+     - metal1
+     - 0.825 um
+     - 2.87 rms
+     - 2160%
+   * - Drain or source strip
+     - metal1
+     - 0.32 um
+     - 1.11 rms
+     - 777%
+   * - Strip contacts
+     - mcon
+     - 21 a strip
+     - 4.31
+     - 3290%
+   * - Source bar and run to the riser
+     - metal1, metal2
+     - 0.6 um
+     - 2.09 rms
+     - 1540%
+   * - Source bar to the run
+     - via1
+     - 10
+     - 1.65
+     - 1200%
+   * - Peak riser
+     - metal2
+     - 0.5 um
+     - 1.74 rms
+     - 1270%
+   * - Riser to the hold's top plate
+     - via2, via3
+     - 5, 10
+     - 1.37, 2.74
+     - 980%
+   * - Gate contact, one finger
+     - licon, li
+     - 1
+     - no kit figure
+     -
+
+Every segment is met with a margin of at least 777%, so the drawing's rules and not the current set these widths. The peak of 1.9 mA lasts well under a carrier period and is not rated. The droop resistor lands on its riser through one via1, which carries its direct current of at most 19 uA (PK of 3.7 V over 200 kohm).

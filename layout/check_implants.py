@@ -7,7 +7,7 @@ from pathlib import Path
 
 import gdstk
 
-CELLS = ("sablo_core", "sablo_header", "sablo_tank")
+CELLS = ("sablo_core", "sablo_header", "sablo_tank", "sablo_detector")
 
 DIFF = (65, 20)
 POLY = (66, 20)

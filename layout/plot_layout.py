@@ -5,7 +5,7 @@ import os
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS = ["sablo_core", "sablo_header", "sablo_tank"]
+CELLS = ["sablo_core", "sablo_header", "sablo_tank", "sablo_detector"]
 WIDTH = 1000
 
 # Hide the thick-oxide and nitride markers, whose hatching covers the devices

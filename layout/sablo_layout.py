@@ -14,7 +14,7 @@ LAYERS = {
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
     "capm": (89, 44), "hvi": (75, 20), "hvntm": (125, 20), "nsdm": (93, 44), "psdm": (94, 20),
-    "npc": (95, 20), "rpm": (86, 20),
+    "npc": (95, 20), "rpm": (86, 20), "urpm": (79, 20),
 }
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
@@ -93,11 +93,11 @@ def tap(cell, kind, x0, y0, x1, y1):
     return rect(cell, "met1", x0, y0, x1, y1)
 
 
-def row_width(fingers, strip):
-    return (fingers + 1) * strip + fingers * FINGER_LENGTH
+def row_width(fingers, strip, length=FINGER_LENGTH):
+    return (fingers + 1) * strip + fingers * length
 
 
-def mos_row(cell, kind, x0, edge, sign, width, fingers, strip=0.29, metal=0.32, pads=False):
+def mos_row(cell, kind, x0, edge, sign, width, fingers, strip=0.29, metal=0.32, pads=False, length=FINGER_LENGTH):
     """Draw one row of vertical 5 V fingers, each with a poly contact beside the edge.
 
     edge is the diffusion edge on the gate-contact side and sign (+1 or -1) points from it into
@@ -107,16 +107,16 @@ def mos_row(cell, kind, x0, edge, sign, width, fingers, strip=0.29, metal=0.32, 
     def y(local):
         return edge + sign * local
 
-    x1 = x0 + row_width(fingers, strip)
+    x1 = x0 + row_width(fingers, strip, length)
     rect(cell, "diff", x0, y(0), x1, y(width))
     rect(cell, IMPLANTS[kind], x0 - IMPLANT, y(-IMPLANT), x1 + IMPLANT, y(width + IMPLANT))
     rect(cell, "npc", x0, y(-0.505), x1, y(-0.135))
 
     # Draw the fingers with their poly contacts
-    pitch = strip + FINGER_LENGTH
-    centres = [x0 + strip + FINGER_LENGTH / 2 + index * pitch for index in range(fingers)]
+    pitch = strip + length
+    centres = [x0 + strip + length / 2 + index * pitch for index in range(fingers)]
     for x in centres:
-        rect(cell, "poly", x - FINGER_LENGTH / 2, y(-0.485), x + FINGER_LENGTH / 2, y(width + 0.13))
+        rect(cell, "poly", x - length / 2, y(-0.485), x + length / 2, y(width + 0.13))
         rect(cell, "licon", x - 0.085, y(-0.405), x + 0.085, y(-0.235))
         rect(cell, "li", x - 0.165, y(-0.485), x + 0.165, y(-0.155))
         if pads:
@@ -677,9 +677,252 @@ def draw_tank(cell):
     label(cell, "met1", "VDD", hold0[0] + 11.0, row2_bottom - 5.8)
 
 
+# Detector sizes and floorplan
+# The cell is its own mirror image about x = 0 with OUTP, PKP and the NMOS half of the reference
+# on the left and OUTN, PKN and the PMOS half on the right. Heights are absolute.
+DETECTOR_EDGE = 2.4
+DIODE_WIDTH = 8.0
+DIODE_FINGERS = 4
+DIODE_X = 14.5
+GATE_BAR = (1.4, 2.225)
+SOURCE_BAR = (10.6, 11.2)
+COPY_BAND = (2.75, 3.25)
+VCOPY_LINE = (0.8, 1.2)
+VTH_LINE = (0.05, 0.45)
+VDD_LINE = (4.3, 5.3)
+REPLICA_X = -10.67
+SMALL_X = -12.75
+MIRROR_X = -7.87
+FOLLOWER_X = 9.0
+FOLLOWER_TAP = (13.3, 13.71)
+MIDDLE_TAP = (15.2, 15.7)
+RING_X = 34.93
+RESISTOR_BOTTOM = 17.2
+CENTRE_GAP = 2.0
+PIECE_WIDTH = 0.35
+PIECE_PITCH = 0.85
+# Equal pieces set the 16 % tap by count, four of xrn1 to 21 of xrn2
+REFERENCE_PIECE = 67.85
+TAP_PIECES = 4
+LOWER_PIECES = 21
+AVERAGE_PIECE = 66.21
+AVERAGE_PIECES = 8
+# Four pieces with their heads give the 200 kohm of one 200.04 um resistor at tt
+DROOP_PIECE = 49.285
+DROOP_PIECES = 4
+IMPLANT_GAP = 1.5
+HOLD_SIDE = 17.3
+HOLD_X = 13.7
+REF_SIDE = 10.0
+
+
+def draw_detector(cell):
+    edge = DETECTOR_EDGE
+    bottom = RESISTOR_BOTTOM
+    top = bottom + 2 * HEAD + REFERENCE_PIECE
+    top_line = (top + 0.7, top + 1.5)
+    middle = (bottom + top) / 2
+    half = CUTS["mcon"][0] / 2
+
+    def centre(side, index):
+        return side * (CENTRE_GAP / 2 + PIECE_WIDTH / 2 + index * PIECE_PITCH)
+
+    def head_via(x, y0, y1):
+        rect(cell, "met1", x - 0.2, y0, x + 0.2, y1)
+        cut_array(cell, "via1", x - 0.2, y0, x + 0.2, y1)
+
+    # Place the outer edge of the reference array and of the droop pieces beyond it
+    last = LOWER_PIECES + TAP_PIECES + AVERAGE_PIECES - 1
+    array_edge = abs(centre(1, last)) + PIECE_WIDTH / 2
+    droop_first = array_edge + 0.46 + IMPLANT_GAP + 0.46 + PIECE_WIDTH / 2
+
+    for side, out_net, peak_net in ((-1, "OUTP", "PKP"), (1, "OUTN", "PKN")):
+        pitch = side * PIECE_PITCH
+
+        # Draw the diode with its drains dropped to the gate bar and its sources raised to the source bar
+        x0 = -DIODE_X - row_width(DIODE_FINGERS, 0.29) if side < 0 else DIODE_X
+        x1 = x0 + row_width(DIODE_FINGERS, 0.29)
+        _, _, metals, _ = mos_row(cell, "n", x0, edge, 1, DIODE_WIDTH, DIODE_FINGERS, pads=True)
+        tip_implant(cell, x0, edge, x1, edge + DIODE_WIDTH)
+        for index, (sx0, sy0, sx1, sy1) in enumerate(metals):
+            if index % 2:
+                rect(cell, "met1", sx0, GATE_BAR[1] - 0.1, sx1, sy0 + 0.1)
+            else:
+                rect(cell, "met1", sx0, sy1 - 0.1, sx1, SOURCE_BAR[0] + 0.1)
+        via_stack(cell, x0, GATE_BAR[0], x1, GATE_BAR[1], "met1", "met3")
+        rect(cell, "met3", x0, -0.6, x1, GATE_BAR[1])
+        label(cell, "met3", out_net, (x0 + x1) / 2, -0.3)
+
+        # Carry the peak to its riser over the droop resistor
+        riser = side * (droop_first + 2 * PIECE_PITCH)
+        rect(cell, "met1", x0, SOURCE_BAR[0], x1, SOURCE_BAR[1])
+        cut_array(cell, "via1", x0, SOURCE_BAR[0], x1, SOURCE_BAR[1])
+        rect(cell, "met2", riser - side * 0.25, SOURCE_BAR[0], x1 if side < 0 else x0, SOURCE_BAR[1])
+        rect(cell, "met2", riser - 0.25, SOURCE_BAR[0], riser + 0.25, top_line[1])
+        label(cell, "met2", peak_net, riser, top_line[1] - 0.3)
+
+        # Lay the reference pieces outwards from the axis, REF innermost
+        lower = AVERAGE_PIECES + TAP_PIECES
+        for first, length, pieces in ((0, AVERAGE_PIECE, AVERAGE_PIECES), (AVERAGE_PIECES, REFERENCE_PIECE, TAP_PIECES),
+                                      (lower, REFERENCE_PIECE, LOWER_PIECES)):
+            poly_resistor(cell, centre(side, first) - PIECE_WIDTH / 2, bottom, PIECE_WIDTH, length, pieces,
+                          pitch=pitch, implant=False)
+
+        # Join the tap node, which meets the averaging resistor, the tap resistor and the lower resistor
+        near, far = centre(side, AVERAGE_PIECES - 1), centre(side, AVERAGE_PIECES)
+        rect(cell, "met1", min(near, far) - 0.125, bottom + 0.03, max(near, far) + 0.125, bottom + 0.43)
+        tap_x = (centre(side, AVERAGE_PIECES), centre(side, lower))
+        for x in tap_x:
+            head_via(x, bottom + 0.9, bottom + 1.5)
+        rect(cell, "met2", min(tap_x) - 0.2, bottom + 0.9, max(tap_x) + 0.2, bottom + 1.5)
+
+        # Drop the replica end below the array and tie the lower end to the VSS line on top
+        replica = centre(side, lower - 1)
+        rect(cell, "met1", replica - 0.125, bottom - 1.0, replica + 0.125, bottom + 0.5)
+        head_via(replica, bottom - 1.0, bottom - 0.5)
+        outer = centre(side, last)
+        rect(cell, "met1", outer - 0.125, top - 0.1, outer + 0.125, top_line[0] + 0.1)
+
+        # Draw the droop resistor from the peak at its inner end to VSS at its outer end
+        droop_x = side * droop_first - PIECE_WIDTH / 2
+        _, _, outline = poly_resistor(cell, droop_x, bottom, PIECE_WIDTH, DROOP_PIECE, DROOP_PIECES, pitch=pitch,
+                                      implant=False)
+        resistor_implant(cell, *outline)
+        head_via(side * droop_first, bottom + 0.9, bottom + 1.5)
+        rect(cell, "met2", side * droop_first - side * 0.2, bottom + 0.9, riser + side * 0.25, bottom + 1.5)
+        droop_end = side * (droop_first + (DROOP_PIECES - 1) * PIECE_PITCH)
+        rect(cell, "met1", droop_end - 0.125, MIDDLE_TAP[1] - 0.1, droop_end + 0.125, bottom + 0.1)
+
+        # Place the hold over the array and bring its top plate out to the riser
+        hold_x = side * HOLD_X if side > 0 else -HOLD_X - HOLD_SIDE
+        hold_y = middle - HOLD_SIDE / 2
+        mim(cell, hold_x, hold_y, HOLD_SIDE)
+        plate_edge = side * (HOLD_X + HOLD_SIDE)
+        # Keep the landing 1.34 um clear of the capacitor, as the kit requires of unrelated metal3
+        rect(cell, "met4", plate_edge - side * 0.3, middle - 1.0, riser + side * 0.4, middle + 1.0)
+        island = (riser + side * 0.4, riser - side * 0.4)
+        rect(cell, "met3", island[0], middle - 1.0, island[1], middle + 1.0)
+        cut_array(cell, "via3", min(island), middle - 1.0, max(island), middle + 1.0)
+        cut_array(cell, "via2", riser - 0.25, middle - 1.0, riser + 0.25, middle + 1.0)
+
+        # Join the hold's bottom plate to the REF capacitor and to the VSS line
+        rect(cell, "met3", side * REF_SIDE / 2, middle - 1.0, side * HOLD_X, middle + 1.0)
+        strap = (side * 21.0, side * 23.0)
+        rect(cell, "met3", strap[0], hold_y + HOLD_SIDE, strap[1], top_line[1])
+        via_stack(cell, min(strap), top_line[0], max(strap), top_line[1], "met1", "met3")
+
+    # Cover the reference array with its implants
+    # Without rpm and with urpm the pieces extract as res_xhigh_po, 2 kohm a square.
+    outline = (-array_edge, bottom, array_edge, top)
+    rect(cell, "urpm", outline[0] - 0.46, outline[1] - 0.2, outline[2] + 0.46, outline[3] + 0.2)
+    rect(cell, "psdm", outline[0] - 0.11, outline[1] - 0.11, outline[2] + 0.11, outline[3] + 0.11)
+    rect(cell, "npc", outline[0] - 0.095, outline[1] - 0.095, outline[2] + 0.095, outline[3] + 0.095)
+
+    # Join both averaging resistors at REF and run REF up past its capacitor
+    inner = centre(1, 0) + PIECE_WIDTH / 2
+    rect(cell, "met1", -inner + 0.05, bottom + 0.03, inner - 0.05, bottom + 0.43)
+    cut_array(cell, "via1", -0.3, bottom + 0.03, 0.3, bottom + 0.43)
+    rect(cell, "met2", -0.3, bottom + 0.03, 0.3, top_line[1])
+    label(cell, "met2", "REF", 0.0, top_line[1] - 0.3)
+    mim(cell, -REF_SIDE / 2, middle - REF_SIDE / 2, REF_SIDE)
+    tab = middle + REF_SIDE / 2
+    rect(cell, "met4", -0.5, tab - 0.5, 0.5, tab + 2.4)
+    rect(cell, "met3", -0.5, tab + 1.4, 0.5, tab + 2.4)
+    cut_array(cell, "via3", -0.5, tab + 1.4, 0.5, tab + 2.4)
+    cut_array(cell, "via2", -0.3, tab + 1.4, 0.3, tab + 2.4)
+
+    # Draw xmr, VTH to the gate, REPN on the inner strip
+    strips, centres, metals, _ = mos_row(cell, "n", REPLICA_X, edge, 1, 2.0, 1, pads=True)
+    repn, mirror = strips
+    gate = centres[0]
+    rect(cell, "met1", gate - 0.2, edge - 0.52, gate + 0.2, edge - 0.12)
+    cut_array(cell, "via1", gate - 0.2, edge - 0.52, gate + 0.2, edge - 0.12)
+    rect(cell, "met2", gate - 0.2, VTH_LINE[0], gate + 0.2, edge - 0.12)
+    rect(cell, "met2", -RING_X - 0.5, VTH_LINE[0], gate + 0.2, VTH_LINE[1])
+    label(cell, "met2", "VTH", -RING_X - 0.25, sum(VTH_LINE) / 2)
+    rect(cell, "met2", repn - 0.25, edge + 1.05, repn + 0.25, bottom - 0.5)
+    cut_array(cell, "via1", repn - 0.16, edge + 1.05, repn + 0.16, edge + 1.65)
+
+    # Draw xmc by hand, since 0.5 um leaves no room for the strip contacts of mos_row
+    small_top = edge + 0.5
+    small_right = SMALL_X + row_width(1, 0.29)
+    small_gate = SMALL_X + 0.29 + FINGER_LENGTH / 2
+    rect(cell, "diff", SMALL_X, edge, small_right, small_top)
+    rect(cell, "nsdm", SMALL_X - IMPLANT, edge - IMPLANT, small_right + IMPLANT, small_top + IMPLANT)
+    rect(cell, "npc", SMALL_X, edge - 0.505, small_right, edge - 0.135)
+    rect(cell, "poly", small_gate - 0.25, edge - 0.485, small_gate + 0.25, small_top + 0.13)
+    for layer in ("licon", "mcon"):
+        rect(cell, layer, small_gate - half, edge - 0.405, small_gate + half, edge - 0.235)
+    rect(cell, "li", small_gate - 0.165, edge - 0.485, small_gate + 0.165, edge - 0.155)
+    rect(cell, "met1", small_gate - 0.145, VCOPY_LINE[0], small_gate + 0.145, edge - 0.175)
+    for x in (SMALL_X + 0.145, small_right - 0.145):
+        rect(cell, "licon", x - half, edge + 0.165, x + half, edge + 0.335)
+        rect(cell, "li", x - half, edge + 0.085, x + half, edge + 0.415)
+    drain, source = SMALL_X + 0.145, small_right - 0.145
+    rect(cell, "li", drain - half, edge - 0.485, drain + half, edge + 0.415)
+    rect(cell, "li", drain - half, edge - 0.485, small_gate, edge - 0.155)
+    rect(cell, "mcon", source - half, edge + 0.165, source + half, edge + 0.335)
+    rect(cell, "met1", source - 0.145, edge + 0.105, repn, edge + 0.395)
+    tip_implant(cell, SMALL_X, edge, REPLICA_X + row_width(1, 0.29), edge + 2.0)
+
+    # Draw xmm and xmmc in one row, the xmm drain outermost and the xmmc drains between sources
+    x1 = MIRROR_X + row_width(5, 0.29, 1.0)
+    strips, centres, metals, _ = mos_row(cell, "p", MIRROR_X, edge, 1, 1.0, 5, pads=True, length=1.0)
+    rect(cell, "met1", strips[0] - 0.16, GATE_BAR[0], centres[-1] + 0.145, GATE_BAR[1])
+    rect(cell, "met1", metals[0][0], GATE_BAR[1] - 0.1, metals[0][2], metals[0][1] + 0.1)
+    for index in (0, 2, 4):
+        rect(cell, "met1", strips[index] - 0.16, COPY_BAND[0], strips[index] + 0.16, COPY_BAND[1])
+        cut_array(cell, "via1", strips[index] - 0.16, COPY_BAND[0], strips[index] + 0.16, COPY_BAND[1])
+    for index in (1, 3, 5):
+        left, _, right, high = metals[index]
+        rect(cell, "met1", left, high - 0.1, right, VDD_LINE[0] + 0.1)
+    tap(cell, "n", MIRROR_X, VDD_LINE[0], x1, VDD_LINE[0] + 0.41)
+    rect(cell, "nwell", MIRROR_X - WELL, GATE_BAR[0] - 0.2, x1 + WELL, VDD_LINE[0] + 0.41 + WELL)
+    via_stack(cell, MIRROR_X, VDD_LINE[0], x1, VDD_LINE[1], "met1", "met3")
+    rect(cell, "met3", -RING_X - 0.5, VDD_LINE[0], RING_X + 0.5, VDD_LINE[1])
+    label(cell, "met3", "VDD", -RING_X - 0.25, sum(VDD_LINE) / 2)
+
+    # Join MIRROR from the xmr drain and VCOPY from the xmmc drains on metal2
+    cut_array(cell, "via1", mirror - 0.16, COPY_BAND[0], mirror + 0.16, COPY_BAND[1])
+    rect(cell, "met2", mirror - 0.16, COPY_BAND[0], strips[0] + 0.16, COPY_BAND[1])
+    follower_source = FOLLOWER_X + 0.145
+    rect(cell, "met2", strips[2] - 0.16, COPY_BAND[0], follower_source + 0.16, COPY_BAND[1])
+    rect(cell, "met2", strips[2] - 0.16, VCOPY_LINE[0], strips[2] + 0.16, COPY_BAND[1])
+    cut_array(cell, "via1", strips[2] - 0.16, VCOPY_LINE[0], strips[2] + 0.16, VCOPY_LINE[1])
+    rect(cell, "met1", small_gate - 0.145, VCOPY_LINE[0], strips[2] + 0.16, VCOPY_LINE[1])
+
+    # Draw xmrp in its own well on VCOPY, its drain in the middle tied to the gate bar and REPP
+    x1 = FOLLOWER_X + row_width(2, 0.29)
+    strips, centres, metals, _ = mos_row(cell, "p", FOLLOWER_X, edge, 1, 10.0, 2, pads=True)
+    repp = centre(1, AVERAGE_PIECES + TAP_PIECES - 1)
+    rect(cell, "met1", strips[0] - 0.16, GATE_BAR[0], repp + 0.25, GATE_BAR[1])
+    rect(cell, "met1", metals[1][0], GATE_BAR[1] - 0.1, metals[1][2], metals[1][1] + 0.1)
+    for index in (0, 2):
+        left, _, right, high = metals[index]
+        rect(cell, "met1", left, high - 0.1, right, FOLLOWER_TAP[0] + 0.1)
+    cut_array(cell, "via1", follower_source - 0.16, COPY_BAND[0], follower_source + 0.16, COPY_BAND[1])
+    tap(cell, "n", FOLLOWER_X, FOLLOWER_TAP[0], x1, FOLLOWER_TAP[1])
+    rect(cell, "nwell", FOLLOWER_X - WELL, GATE_BAR[0] - 0.2, x1 + WELL, FOLLOWER_TAP[1] + WELL)
+    rect(cell, "met2", repp - 0.25, GATE_BAR[0], repp + 0.25, bottom - 0.5)
+    cut_array(cell, "via1", repp - 0.25, GATE_BAR[0], repp + 0.25, GATE_BAR[1])
+
+    # Draw the substrate tap ring around the devices and close VSS in metal1 around the array
+    tap(cell, "p", -RING_X - 0.5, 0.0, RING_X + 0.5, 0.5)
+    tap(cell, "p", -RING_X - 0.5, MIDDLE_TAP[0], RING_X + 0.5, MIDDLE_TAP[1])
+    for x in (-RING_X - 0.5, RING_X):
+        tap(cell, "p", x, 0.5, x + 0.5, MIDDLE_TAP[0])
+        rect(cell, "met1", x, MIDDLE_TAP[1], x + 0.5, top_line[1])
+    rect(cell, "met1", -RING_X - 0.5, top_line[0], RING_X + 0.5, top_line[1])
+    label(cell, "met1", "VSS", 0.0, 0.25)
+
+    # Cover every device, the wells and the ring with the thick-oxide marker
+    rect(cell, "hvi", -RING_X - 1.1, -0.6, RING_X + 1.1, MIDDLE_TAP[1] + 0.6)
+
+
 def main():
     os.makedirs("build/gds", exist_ok=True)
-    for name, draw in (("sablo_core", draw_core), ("sablo_header", draw_header), ("sablo_tank", draw_tank)):
+    for name, draw in (("sablo_core", draw_core), ("sablo_header", draw_header), ("sablo_tank", draw_tank),
+                       ("sablo_detector", draw_detector)):
         print(f"drawing {name}")
         library = gdstk.Library(name, unit=1e-6, precision=1e-9)
         cell = library.new_cell(name)
