@@ -30,17 +30,17 @@ gmid: build/gmid/nfet_L0.5_ss_m40C.csv
 build/gmid/nfet_L0.5_ss_m40C.csv: sablo/gmid.py
 	$(PYTHON) -m sablo.gmid --out build/gmid
 
-# Drawn core, header and tank
+# Drawn cells and their LEF views, the floorplan of sablo_top and its route table
 layout: build/gds/sablo_core.gds
 
-build/gds/sablo_core.gds: layout/sablo_layout.py
+build/gds/sablo_core.gds: layout/sablo_layout.py $(wildcard cells/*.spice)
 	$(PYTHON) layout/sablo_layout.py
 
 # Thick-oxide and N-tip implants of every drawn gate
 implants: layout
 	$(PYTHON) layout/check_implants.py
 
-# Pictures of the drawn cells for the documents
+# Pictures of the drawn cells and the floorplan for the documents
 plots: layout
 	$(KLAYOUT_PYTHON) layout/plot_layout.py
 

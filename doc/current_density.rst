@@ -1,7 +1,7 @@
 Current density of the drawn cells
 ==================================
 
-Every strap, via array and lane on a current path of ``sablo_core``, ``sablo_header`` and ``sablo_tank`` is sized from the currents of the start-up bench at 5.25 V, and the poly ballast is rated for its dissipation. The diode path of ``sablo_detector`` is covered in its own section at the end. The comparator is not drawn yet and is not covered here.
+Every strap, via array and lane on a current path of ``sablo_core``, ``sablo_header`` and ``sablo_tank`` is sized from the currents of the start-up bench at 5.25 V, and the poly ballast is rated for its dissipation. The diode path of ``sablo_detector`` and the comparator have sections of their own at the end.
 
 Currents
 --------
@@ -514,3 +514,34 @@ Each segment below is given the whole current of one diode, 0.032 mA average and
      -
 
 Every segment is met with a margin of at least 777%, so the drawing's rules and not the current set these widths. The peak of 1.9 mA lasts well under a carrier period and is not rated. The droop resistor lands on its riser through one via1, which carries its direct current of at most 19 uA (PK of 3.7 V over 200 kohm).
+
+Comparator
+----------
+
+The comparator carries microamperes, so every strap, strip and via of ``sablo_comparator`` is held to the figures of its narrowest piece, a metal1 strip 0.23 um wide (0.37 mA average and 0.80 mA rms) and a single via1 cut (0.165 mA). No current in the cell exceeds the supply current, apart from the OK output's, which the next stage draws. Both were measured on the comparator bench with the extracted cell at 5.25 V and ammeters added in the supply and in series with the 50 fF OK load, on a copy of the deck over the whole 900 ns pattern (``signoff sim signoff/sablo.toml comparator``, uncommitted copy of the first drawing, runs at fast, -40 and 105 C, and slow, -40 C).
+
+.. list-table:: Largest comparator currents at 5.25 V
+   :header-rows: 1
+
+   * - Current
+     - Average
+     - Rms
+     - Peak
+     - Run
+   * - Supply
+     - 16.9 uA
+     - 49 uA
+     - 0.37 mA
+     - fast, 105 C (average), -40 C
+   * - OK output into 50 fF
+     - 0
+     - 25 uA
+     - 0.44 mA
+     - fast, -40 C
+   * - CLK input
+     - 0
+     - 19 uA
+     - 0.08 mA
+     - fast, -40 C
+
+Held to the average figure on its rms current, as the vias above are, one via1 cut could carry three times the supply's rms current, and the narrowest strip sixteen times, so every segment keeps more than three times its current in hand.

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import gdstk
 
-CELLS = ("sablo_core", "sablo_header", "sablo_tank", "sablo_detector")
+CELLS = ("sablo_core", "sablo_header", "sablo_tank", "sablo_detector", "sablo_comparator")
 
 DIFF = (65, 20)
 POLY = (66, 20)

@@ -1,6 +1,8 @@
 # SABLO cell layouts
 
+import math
 import os
+from dataclasses import dataclass, field
 
 import gdstk
 
@@ -919,19 +921,1064 @@ def draw_detector(cell):
     rect(cell, "hvi", -RING_X - 1.1, -0.6, RING_X + 1.1, MIDDLE_TAP[1] + 0.6)
 
 
-def main():
-    os.makedirs("build/gds", exist_ok=True)
-    for name, draw in (("sablo_core", draw_core), ("sablo_header", draw_header), ("sablo_tank", draw_tank),
-                       ("sablo_detector", draw_detector)):
+# LEF abstracts
+LEF_LAYERS = {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4"}
+NANOMETRES = 1000
+
+# Directions and uses from the cells' schematics and the architecture's port tables
+PORT_USES = {
+    "sablo_core": {"VCORE": ("INPUT", "POWER"), "OUTP": ("INOUT", "ANALOG"), "OUTN": ("INOUT", "ANALOG"),
+                   "VSS": ("INOUT", "GROUND")},
+    "sablo_header": {"VDD": ("INOUT", "POWER"), "VCORE": ("OUTPUT", "POWER"), "DATA": ("INPUT", "SIGNAL"),
+                     "VSS": ("INOUT", "GROUND")},
+    "sablo_tank": {"OUTP": ("INOUT", "ANALOG"), "OUTN": ("INOUT", "ANALOG"), "TRIM0": ("INPUT", "SIGNAL"),
+                   "TRIM1": ("INPUT", "SIGNAL"), "VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")},
+    "sablo_detector": {"OUTP": ("INPUT", "ANALOG"), "OUTN": ("INPUT", "ANALOG"), "VTH": ("INPUT", "ANALOG"),
+                       "PKP": ("OUTPUT", "ANALOG"), "PKN": ("OUTPUT", "ANALOG"), "REF": ("OUTPUT", "ANALOG"),
+                       "VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")},
+    "sablo_comparator": {"PKP": ("INPUT", "ANALOG"), "PKN": ("INPUT", "ANALOG"), "REF": ("INPUT", "ANALOG"),
+                         "CLK": ("INPUT", "CLOCK"), "OK": ("OUTPUT", "SIGNAL"), "VDD": ("INOUT", "POWER"),
+                         "VSS": ("INOUT", "GROUND")},
+}
+
+# Worst currents of the start-up runs at 5.25 V in doc/current_density.rst
+PIN_CURRENTS = {
+    ("sablo_core", "VCORE"): "16.57 mA, 12.34 mA average (core_vcore, fast, -40 C)",
+    ("sablo_core", "OUTP"): "at most 9.34 mA, ballast 7.78 mA and gates 1.56 mA (ballastp, gate_outp, fast, -40 C)",
+    ("sablo_core", "OUTN"): "at most 9.34 mA, ballast 7.78 mA and gates 1.56 mA (ballastn, gate_outn, fast, -40 C)",
+    ("sablo_core", "VSS"): "not printed, 12.34 mA average and 9.05 mA rms in each NMOS (mn1, mn2, fast, -40 C)",
+    ("sablo_header", "VDD"): "16.57 mA, 12.34 mA average in the switch (header_vcore, fast, -40 C)",
+    ("sablo_header", "VCORE"): "16.57 mA, 12.34 mA average (header_vcore, fast, -40 C)",
+    ("sablo_header", "DATA"): "not printed, driver gates only",
+    ("sablo_header", "VSS"): "not printed, gate driver only",
+    ("sablo_tank", "OUTP"): "41.14 mA, 0.63 mA average (tank_outp, slow, -40 C)",
+    ("sablo_tank", "OUTN"): "41.14 mA, 0.63 mA average (tank_outn, slow, -40 C)",
+    ("sablo_tank", "TRIM0"): "not printed, switch gates and hold only",
+    ("sablo_tank", "TRIM1"): "not printed, switch gates and hold only",
+    ("sablo_tank", "VDD"): "none, reaches no device",
+    ("sablo_tank", "VSS"): "not printed, pull-downs of the set trim units",
+}
+
+
+@dataclass
+class Abstract:
+    """A cell's ports (metal under each label), label points and the rest of its metal, in one frame."""
+    cell: gdstk.Cell
+    box: tuple
+    ports: dict
+    labels: dict
+    others: dict
+
+
+def schematic_ports(name):
+    with open(f"cells/{name}.spice") as file:
+        for line in file:
+            words = line.split()
+            if words[:2] == [".subckt", name]:
+                return words[2:]
+    raise ValueError(f"no subcircuit {name} in cells/{name}.spice")
+
+
+def rectangles(polygons):
+    """Cut Manhattan polygons into rectangles, in nm, each a run of slabs with one span."""
+    result = []
+    for polygon in polygons:
+        points = [(round(x * NANOMETRES), round(y * NANOMETRES)) for x, y in polygon.points]
+        edges = []
+        for (xa, ya), (xb, yb) in zip(points, points[1:] + points[:1]):
+            if xa == xb and ya != yb:
+                edges.append((xa, min(ya, yb), max(ya, yb)))
+            elif xa != xb and ya != yb:
+                raise ValueError(f"edge from ({xa}, {ya}) to ({xb}, {yb}) nm is not Manhattan")
+        levels = sorted({y for _, low, high in edges for y in (low, high)})
+        running = {}
+        for low, high in zip(levels, levels[1:] + [None]):
+            spans = []
+            if high is not None:
+                # Pair the crossings of this slab and join spans that touch
+                crossings = sorted(x for x, bottom, top in edges if bottom <= low and top >= high)
+                for left, right in zip(crossings[0::2], crossings[1::2]):
+                    if right <= left:
+                        continue
+                    if spans and spans[-1][1] >= left:
+                        spans[-1] = (spans[-1][0], max(spans[-1][1], right))
+                    else:
+                        spans.append((left, right))
+            for span in list(running):
+                if span not in spans:
+                    result.append((span[0], running.pop(span), span[1], low))
+            for span in spans:
+                running.setdefault(span, low)
+    return sorted(result, key=lambda box: (box[1], box[0], box[3], box[2]))
+
+
+def abstract(cell):
+    metal = {}
+    for layer in METALS:
+        number, datatype = LAYERS[layer]
+        metal[layer] = gdstk.boolean(cell.get_polygons(layer=number, datatype=datatype), [], "or")
+
+    # Take the merged metal under each port label
+    layers = {value: key for key, value in LABELS.items()}
+    ports, labels, owners = {}, {}, {}
+    for text in cell.get_labels():
+        layer = layers.get((text.layer, text.texttype))
+        if layer is None:
+            continue
+        under = [index for index, polygon in enumerate(metal[layer]) if polygon.contain(text.origin)]
+        if not under:
+            raise ValueError(f"{cell.name}: label {text.text} lies on no {layer}")
+        for index in under:
+            if owners.setdefault((layer, index), text.text) != text.text:
+                raise ValueError(f"{cell.name}: {text.text} and {owners[layer, index]} share one piece of {layer}")
+            if (layer, index) not in [(shape_layer, shape_index) for shape_layer, shape_index, _ in
+                                      ports.get(text.text, [])]:
+                ports.setdefault(text.text, []).append((layer, index, metal[layer][index]))
+        labels.setdefault(text.text, (layer, tuple(text.origin)))
+    others = {layer: [polygon for index, polygon in enumerate(polygons) if (layer, index) not in owners]
+              for layer, polygons in metal.items()}
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    return Abstract(cell, (x0, y0, x1, y1),
+                    {port: [(layer, polygon) for layer, _, polygon in shapes] for port, shapes in ports.items()},
+                    labels, others)
+
+
+def lef_rects(polygons, indent):
+    return [f"{indent}RECT {x0 / NANOMETRES:.3f} {y0 / NANOMETRES:.3f} {x1 / NANOMETRES:.3f} {y1 / NANOMETRES:.3f} ;"
+            for x0, y0, x1, y1 in rectangles(polygons)]
+
+
+def write_lef(cell, path):
+    name = cell.name
+    view = abstract(cell)
+    expected = schematic_ports(name)
+    missing = [port for port in expected if port not in view.ports]
+    extra = [port for port in view.ports if port not in expected]
+    if missing or extra:
+        raise ValueError(f"{name}: ports without a label {missing}, labels that are no port {extra}")
+    x0, y0, x1, y1 = view.box
+
+    # Keep the drawn coordinates and shift the macro's origin to the lower left of the box
+    lines = [
+        f"# {name} abstract, generated by layout/sablo_layout.py from the drawn cell",
+        "# Pin currents are rms, the worst of the start-up runs at 5.25 V, fast and slow, -40 and 105 C,",
+        "# in doc/current_density.rst (sign-off run of 88e8790)",
+        "VERSION 5.7 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        "UNITS",
+        f"  DATABASE MICRONS {NANOMETRES} ;",
+        "END UNITS",
+        "",
+        f"MACRO {name}",
+        "  CLASS BLOCK ;",
+        f"  FOREIGN {name} ;",
+        f"  ORIGIN {-x0:.3f} {-y0:.3f} ;",
+        f"  SIZE {x1 - x0:.3f} BY {y1 - y0:.3f} ;",
+        "  SYMMETRY X Y ;",
+    ]
+    for port in expected:
+        direction, use = PORT_USES[name][port]
+        lines += [
+            f"  PIN {port}",
+            f"    # current {PIN_CURRENTS.get((name, port), 'not yet in doc/current_density.rst')}",
+            f"    DIRECTION {direction} ;",
+            f"    USE {use} ;",
+            "    PORT",
+        ]
+        for layer in METALS:
+            polygons = [polygon for shape_layer, polygon in view.ports[port] if shape_layer == layer]
+            if polygons:
+                lines.append(f"      LAYER {LEF_LAYERS[layer]} ;")
+                lines += lef_rects(polygons, "        ")
+        lines += ["    END", f"  END {port}"]
+
+    # Cover every other piece of metal
+    lines.append("  OBS")
+    for layer in METALS:
+        if view.others[layer]:
+            lines.append(f"    LAYER {LEF_LAYERS[layer]} ;")
+            lines += lef_rects(view.others[layer], "      ")
+    lines += ["  END", f"END {name}", "", "END LIBRARY", ""]
+    with open(path, "w") as file:
+        file.write("\n".join(lines))
+
+
+# Floorplan of sablo_top
+OUTLINE = (235, 4)
+PIN_MARKS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+TECH = "sky130A/libs.tech/magic/sky130A.tech"
+TECH_PLANES = {"allli": "li", "allm1": "met1", "allm2": "met2", "allm3": "met3", "allm4": "met4"}
+CLEARANCE = 2.0
+ROUTE_SPACE = 1.0
+# Widest metal spacing of the kit up to metal4, kept from every block's metal of another net
+METAL_SPACE = 0.3
+
+# Derated limits of doc/current_density.rst, mA/um average and rms and mA a cut
+DERATED = {"met1": (1.60, 3.48), "met2": (1.60, 3.48), "met3": (3.88, 8.49), "met4": (3.88, 8.49)}
+CUT_LIMITS = {"via1": 0.165, "via2": 0.274, "via3": 0.274}
+# Size the routes with the margin that the cells' own straps keep over those limits
+ROUTE_MARGIN = 1.15
+
+# Route currents in mA, average and rms (doc/current_density.rst)
+# A pad carries the primary's current and a core join the ballast and gate currents of one tank node.
+VCORE_CURRENT = (12.34, 16.57)
+PRIMARY_CURRENT = (0.64, 43.98)
+CORE_OUT_CURRENT = (0.14, 9.34)
+TAP_WIDTH = 0.5
+SIGNAL_WIDTH = 0.3
+
+# Quarter turns counterclockwise after an optional mirror about the x axis, R0 first
+ORIENTATIONS = [(0, False), (0, True), (1, False), (1, True), (2, False), (2, True), (3, False), (3, True)]
+
+
+def wire_capacitance():
+    """Read the nominal area (aF/um2) and perimeter (aF/um) capacitance of each metal to substrate, with their lines."""
+    figures, variants = {}, ""
+    with open(os.path.join(os.environ["PDK_ROOT"], TECH)) as file:
+        for number, line in enumerate(file, 1):
+            words = line.split()
+            if words[:1] == ["variants"]:
+                variants = words[1]
+            elif (len(words) == 4 and words[0] in ("defaultareacap", "defaultperimeter")
+                  and words[1] in TECH_PLANES and "()" in variants.split(",")):
+                figures.setdefault((TECH_PLANES[words[1]], words[0]), (float(words[3]), number))
+    missing = [(layer, kind) for layer in TECH_PLANES.values() for kind in ("defaultareacap", "defaultperimeter")
+               if (layer, kind) not in figures]
+    if missing:
+        raise ValueError(f"no nominal capacitance in {TECH} for {missing}")
+    return {layer: (figures[layer, "defaultareacap"][0], figures[layer, "defaultperimeter"][0],
+                    figures[layer, "defaultareacap"][1], figures[layer, "defaultperimeter"][1])
+            for layer in TECH_PLANES.values()}
+
+
+def route_width(layer, current):
+    average, rms = DERATED[layer]
+    need = max(current[0] / average, current[1] / rms) * ROUTE_MARGIN
+    return snap(math.ceil(need * 10 - 1e-9) / 10)
+
+
+def cuts_in(cut, box):
+    """Count the cuts that cut_array puts in a box."""
+    x0, y0, x1, y1 = box
+    size, space, margin = CUTS[cut]
+    columns = int((x1 - x0 - 2 * margin - size) / (size + space) + 1e-6) + 1
+    rows = int((y1 - y0 - 2 * margin - size) / (size + space) + 1e-6) + 1
+    return columns * rows
+
+
+class Placed:
+    """A cell turned by quarter turns, optionally mirrored about x first, then moved."""
+
+    def __init__(self, view, turns, mirror, origin=(0.0, 0.0)):
+        self.view, self.turns, self.mirror, self.origin = view, turns, mirror, origin
+
+    def point(self, point):
+        x, y = point
+        if self.mirror:
+            y = -y
+        for _ in range(self.turns % 4):
+            x, y = -y, x
+        return (x + self.origin[0], y + self.origin[1])
+
+    def polygon(self, polygon):
+        return gdstk.Polygon([self.point(point) for point in polygon.points])
+
+    def box(self):
+        x0, y0, x1, y1 = self.view.box
+        corners = [self.point(point) for point in ((x0, y0), (x1, y1))]
+        xs, ys = sorted(x for x, _ in corners), sorted(y for _, y in corners)
+        return (xs[0], ys[0], xs[1], ys[1])
+
+    def label(self, port):
+        return self.point(self.view.labels[port][1])
+
+    def moved(self, dx, dy):
+        return Placed(self.view, self.turns, self.mirror, (snap(self.origin[0] + dx), snap(self.origin[1] + dy)))
+
+    def reference(self, cell):
+        return gdstk.Reference(cell, self.origin, rotation=self.turns * math.pi / 2, x_reflection=self.mirror)
+
+    def pin_boxes(self, port):
+        """The port's metal cut into rectangles in um, each with its layer."""
+        return [(layer, tuple(value / NANOMETRES for value in box)) for layer, polygon in self.view.ports[port]
+                for box in rectangles([self.polygon(polygon)])]
+
+    def exit(self, port, direction):
+        """Follow the port's metal from its label in a direction and return where it ends and the edge's span."""
+        layer, _ = self.view.labels[port]
+        x, y = self.label(port)
+        boxes = [box for box_layer, box in self.pin_boxes(port) if box_layer == layer]
+        dx, dy = direction
+        step = 0.001
+        while True:
+            inside = [box for box in boxes if box[0] - 1e-9 <= x + dx * step <= box[2] + 1e-9
+                      and box[1] - 1e-9 <= y + dy * step <= box[3] + 1e-9]
+            if not inside:
+                break
+            box = inside[0]
+            if dx:
+                x = box[2] if dx > 0 else box[0]
+            else:
+                y = box[3] if dy > 0 else box[1]
+
+        # Join the spans of the pieces that end on the same edge, outwards from the label's
+        def far(box):
+            if dx:
+                return box[2] if dx > 0 else box[0]
+            return box[3] if dy > 0 else box[1]
+
+        edge, along = (x, y) if dx else (y, x)
+        spans = sorted((box[1], box[3]) if dx else (box[0], box[2]) for box in boxes if abs(far(box) - edge) < 1e-6)
+        span = next(span for span in spans if span[0] - 1e-6 <= along <= span[1] + 1e-6)
+        for low, high in spans + spans[::-1]:
+            if low <= span[1] + 1e-6 and high >= span[0] - 1e-6:
+                span = (min(span[0], low), max(span[1], high))
+        return (snap(x), snap(y)), span
+
+    def facing(self, port):
+        """The direction from the label to the nearest side of the cell's box."""
+        x, y = self.label(port)
+        x0, y0, x1, y1 = self.box()
+        return min(((x - x0, (-1, 0)), (x1 - x, (1, 0)), (y - y0, (0, -1)), (y1 - y, (0, 1))))[1]
+
+    def metal(self, layer, net=None):
+        """Every piece of this layer, less the port of the given net."""
+        shapes = [self.polygon(polygon) for polygon in self.view.others[layer]]
+        for port, pieces in self.view.ports.items():
+            if port != net:
+                shapes += [self.polygon(polygon) for shape_layer, polygon in pieces if shape_layer == layer]
+        return shapes
+
+
+def fits(name, span, centre, width):
+    if centre - width / 2 < span[0] - 1e-6 or centre + width / 2 > span[1] + 1e-6:
+        raise ValueError(f"{name}: a {width} um route at {centre} overhangs its pin's edge from {span[0]} to {span[1]}")
+
+
+def orient(view, test):
+    for turns, mirror in ORIENTATIONS:
+        placed = Placed(view, turns, mirror)
+        if test(placed):
+            return placed
+    raise ValueError(f"{view.cell.name}: no orientation puts its pins where the floorplan needs them")
+
+
+def beside(placed, a, b):
+    """True when port a lies right of port b at the same height."""
+    (ax, ay), (bx, by) = placed.label(a), placed.label(b)
+    return ax > bx and abs(ay - by) < 1e-6
+
+
+@dataclass
+class Route:
+    name: str
+    net: str
+    start: str
+    end: str
+    layer: str
+    width: float
+    points: list
+    vias: list = field(default_factory=list)
+    joins: list = field(default_factory=list)
+
+    def boxes(self):
+        """Cover each segment, carrying the width round every corner."""
+        half = self.width / 2
+        result = []
+        for (xa, ya), (xb, yb) in zip(self.points, self.points[1:]):
+            if xa == xb:
+                low, high = sorted((ya, yb))
+                result.append((xa - half, low, xa + half, high))
+            elif ya == yb:
+                low, high = sorted((xa, xb))
+                result.append((low, ya - half, high, ya + half))
+            else:
+                raise ValueError(f"{self.net}: segment from ({xa}, {ya}) to ({xb}, {yb}) is not straight")
+
+        # Fill the corners
+        for (x, y) in self.points[1:-1]:
+            result.append((x - half, y - half, x + half, y + half))
+        return [tuple(snap(value) for value in box) for box in result]
+
+    def length(self):
+        return sum(abs(xb - xa) + abs(yb - ya) for (xa, ya), (xb, yb) in zip(self.points, self.points[1:]))
+
+    def shape(self):
+        return gdstk.boolean([gdstk.rectangle(box[:2], box[2:]) for box in self.boxes()], [], "or")
+
+    def capacitance(self, figures):
+        """Area and perimeter capacitance to substrate of the drawn route, in fF."""
+        area_cap, perimeter_cap = figures[self.layer][:2]
+        area = sum(polygon.area() for polygon in self.shape())
+        perimeter = sum(polygon.perimeter() for polygon in self.shape())
+        return (area * area_cap + perimeter * perimeter_cap) / 1000
+
+
+def landing(route, placed, port, point, outward):
+    """Drop a via stack inside the port, behind the route's end, when the route's layer is not the port's."""
+    layer, _ = placed.view.labels[port]
+    if layer == route.layer:
+        return
+    half = route.width / 2
+    x, y = point
+    dx, dy = outward
+    box = (x - half if dy else x - dx * route.width, y - half if dx else y - dy * route.width,
+           x + half if dy else x, y + half if dx else y)
+    box = tuple(snap(value) for value in (min(box[0], box[2]), min(box[1], box[3]), max(box[0], box[2]),
+                                          max(box[1], box[3])))
+    low, high = sorted((METALS.index(layer), METALS.index(route.layer)))
+
+    # Land on the block's own via stack where it has one at the end
+    sliver = gdstk.rectangle((x - half, y) if dy else (x, y - half),
+                             (x + half, y - dy * 0.05) if dy else (x - dx * 0.05, y + half))
+    if all(not gdstk.boolean(sliver, placed.metal(level), "not") for level in METALS[low:high + 1]):
+        route.joins.append(sliver)
+        return
+    route.vias.append((box, METALS[low], METALS[high], placed))
+
+
+def z_route(net, start, end, layer, width, a, b, middle, vertical=False):
+    """Leave a horizontally, turn at x = middle and arrive at b horizontally, or the same turned a quarter."""
+    if vertical:
+        points = [a, (a[0], b[1])] if abs(a[0] - b[0]) < 1e-6 else [a, (a[0], middle), (b[0], middle), b]
+        return Route(net.lower(), net, start, end, layer, width, points)
+    if abs(a[1] - b[1]) < 1e-6:
+        points = [a, (b[0], a[1])]
+    else:
+        points = [a, (middle, a[1]), (middle, b[1]), b]
+    return Route(net.lower(), net, start, end, layer, width, points)
+
+
+def floorplan(cells):
+    """Place the drawn blocks as sablo_top joins them and route the nets between them."""
+    views = {name: abstract(cell) for name, cell in cells.items()}
+    missing = [name for name in ("sablo_tank", "sablo_core", "sablo_header", "sablo_detector", "sablo_comparator")
+               if name not in views]
+    if missing:
+        raise ValueError(f"the floorplan needs every block of sablo_top, and {missing} are not drawn")
+
+    # Turn the blocks so that OUTP lies right of the axis, the tank's lanes point up and VCORE faces the header
+    tank = orient(views["sablo_tank"], lambda placed: beside(placed, "OUTP", "OUTN")
+                  and placed.label("OUTP")[1] > sum(placed.box()[1::2]) / 2)
+    core = orient(views["sablo_core"], lambda placed: beside(placed, "OUTP", "OUTN")
+                  and placed.label("VCORE")[1] > placed.label("OUTP")[1])
+    header = orient(views["sablo_header"], lambda placed: placed.label("VDD")[1] > placed.label("VCORE")[1])
+    inputs = ["PKP", "PKN", "REF"]
+    detector = orient(views["sablo_detector"], lambda placed: placed.label("OUTP")[0] > placed.label("OUTN")[0]
+                      and placed.facing(inputs[0]) != (0, -1))
+    side = detector.facing(inputs[0])
+    if side == (0, -1) or any(detector.facing(net) != side for net in inputs):
+        raise ValueError(f"sablo_detector: {inputs} must all leave from its left, right or top side")
+    comparator = orient(views["sablo_comparator"], lambda placed: all(
+        placed.facing(net) == (-side[0], -side[1]) for net in inputs) and (side[1] == 0 or all(
+            (placed.label(a)[0] - placed.label(b)[0]) * (detector.label(a)[0] - detector.label(b)[0]) > 0
+            for a, b in zip(inputs, inputs[1:]))))
+
+    # Put the tank's axis at x = 0 and its top at y = 0
+    axis = (tank.label("OUTP")[0] + tank.label("OUTN")[0]) / 2
+    tank = tank.moved(-axis, -tank.box()[3])
+
+    # Stand the core on the tank, centred between its nodes
+    axis = (core.label("OUTP")[0] + core.label("OUTN")[0]) / 2
+    core = core.moved(-axis, CLEARANCE - core.box()[1])
+
+    # Stand the header on the core with its VCORE over the core's
+    header = header.moved(core.label("VCORE")[0] - header.label("VCORE")[0],
+                          core.box()[3] + CLEARANCE - header.box()[1])
+
+    # Leave a track for the detector's taps above the header, and centre the detector
+    tap_track = header.box()[3] + CLEARANCE + TAP_WIDTH / 2
+    axis = (detector.label("OUTP")[0] + detector.label("OUTN")[0]) / 2
+    detector = detector.moved(-axis, tap_track + TAP_WIDTH / 2 + CLEARANCE - detector.box()[1])
+
+    # Put the comparator on the side of the detector's outputs, bottoms level, with a channel for its inputs
+    channel = 2 * CLEARANCE + len(inputs) * SIGNAL_WIDTH + (len(inputs) - 1) * ROUTE_SPACE
+    if side[1]:
+        centre = sum(detector.label(net)[0] - comparator.label(net)[0] for net in inputs) / len(inputs)
+        comparator = comparator.moved(centre, detector.box()[3] + channel - comparator.box()[1])
+    elif side[0] < 0:
+        comparator = comparator.moved(detector.box()[0] - channel - comparator.box()[2],
+                                      detector.box()[1] - comparator.box()[1])
+    else:
+        comparator = comparator.moved(detector.box()[2] + channel - comparator.box()[0],
+                                      detector.box()[1] - comparator.box()[1])
+    placed = {"sablo_tank": tank, "sablo_core": core, "sablo_header": header, "sablo_detector": detector,
+              "sablo_comparator": comparator}
+
+    routes = []
+    primary = route_width("met4", PRIMARY_CURRENT)
+    join = route_width("met3", CORE_OUT_CURRENT)
+    for net, outward in (("OUTP", 1), ("OUTN", -1)):
+        # Lay the primary's pad on the lane top, up to the core's join
+        (lane_x, lane_top), lane_span = tank.exit(net, (0, 1))
+        (bar_x, _), bar_span = core.exit(net, (outward, 0))
+        join_y = snap(bar_span[0] + join / 2)
+        pad_top = snap(join_y + join / 2)
+        fits(f"sablo_tank {net}", lane_span, lane_x, primary)
+        fits(f"sablo_core {net}", bar_span, join_y, join)
+        routes.append(Route(f"{net.lower()}_pad", net, "sablo_tank", "pad", "met4", primary,
+                            [(lane_x, lane_top), (lane_x, pad_top)]))
+
+        # Join the core's ballast bar across the pad, on enough via3 cuts for its current
+        pad_edge = snap(lane_x + outward * primary / 2)
+        core_route = Route(f"{net.lower()}_core", net, "sablo_core", "sablo_tank", "met3", join,
+                           [(bar_x, join_y), (pad_edge, join_y)])
+        cuts = (min(pad_edge, lane_x - outward * primary / 2), join_y - join / 2,
+                max(pad_edge, lane_x - outward * primary / 2), join_y + join / 2)
+        needed = math.ceil(CORE_OUT_CURRENT[1] * ROUTE_MARGIN / CUT_LIMITS["via3"])
+        if cuts_in("via3", cuts) < needed:
+            raise ValueError(f"{net}: the core's join holds {cuts_in('via3', cuts)} via3 cuts, short of {needed}")
+        core_route.vias.append((cuts, "met3", "met4", None))
+        routes.append(core_route)
+
+        # Run the detector's tap up beside the core and header
+        direction = detector.facing(net)
+        end, _ = detector.exit(net, direction)
+        if direction == (0, -1):
+            points = [(lane_x, pad_top), (lane_x, tap_track), (end[0], tap_track), end]
+        elif direction == (outward, 0):
+            points = [(lane_x, pad_top), (lane_x, end[1]), end]
+        else:
+            raise ValueError(f"sablo_detector: {net} faces neither down nor outwards")
+        points = [point for index, point in enumerate(points) if index == 0 or point != points[index - 1]]
+        tap = Route(f"{net.lower()}_detector", net, "pad", "sablo_detector", "met4", TAP_WIDTH, points)
+        landing(tap, detector, net, end, direction)
+        routes.append(tap)
+
+    # Drop VCORE from the header's bus to the core's trunk
+    start, header_span = header.exit("VCORE", (0, -1))
+    end, core_span = core.exit("VCORE", (0, 1))
+    vcore = Route("vcore", "VCORE", "sablo_header", "sablo_core", "met3", route_width("met3", VCORE_CURRENT),
+                  [start, (start[0], end[1])])
+    fits("sablo_header VCORE", header_span, start[0], vcore.width)
+    fits("sablo_core VCORE", core_span, start[0], vcore.width)
+    landing(vcore, header, "VCORE", start, (0, -1))
+    landing(vcore, core, "VCORE", (start[0], end[1]), (0, 1))
+    routes.append(vcore)
+
+    # Carry the peaks and the reference across the channel, each turning in its own track
+    # A falling net turns beyond the nets below it, so that no two cross.
+    starts = {net: detector.exit(net, side)[0] for net in inputs}
+    ends = {net: comparator.exit(net, (-side[0], -side[1]))[0] for net in inputs}
+    along = 0 if side[1] else 1
+    falling = sum(ends[net][along] - starts[net][along] for net in inputs) < 0
+    order = sorted(inputs, key=lambda net: starts[net][along], reverse=not falling)
+    for rank, net in enumerate(order):
+        edge = {(-1, 0): detector.box()[0], (1, 0): detector.box()[2], (0, 1): detector.box()[3]}[side]
+        middle = snap(edge + (side[0] or side[1]) * (CLEARANCE + SIGNAL_WIDTH / 2 + rank * (SIGNAL_WIDTH + ROUTE_SPACE)))
+        route = z_route(net, "sablo_detector", "sablo_comparator", "met2", SIGNAL_WIDTH, starts[net], ends[net], middle,
+                        vertical=bool(side[1]))
+        landing(route, detector, net, starts[net], side)
+        landing(route, comparator, net, ends[net], (-side[0], -side[1]))
+        routes.append(route)
+
+    check_routes(routes, placed)
+    return placed, routes
+
+
+def check_routes(routes, placed):
+    """Refuse a route that comes near another net's route or any block metal but its own port."""
+    def shapes(route):
+        result = [(route.layer, box) for box in route.boxes()]
+        for box, low, high, _ in route.vias:
+            result += [(layer, box) for layer in METALS[METALS.index(low):METALS.index(high) + 1]]
+        return result
+
+    def grown(box, by):
+        return gdstk.rectangle((box[0] - by, box[1] - by), (box[2] + by, box[3] + by))
+
+    for index, route in enumerate(routes):
+        for layer, box in shapes(route):
+            for other in routes[index + 1:]:
+                if other.net == route.net:
+                    continue
+                for other_layer, other_box in shapes(other):
+                    if other_layer == layer and gdstk.boolean(grown(box, ROUTE_SPACE / 2 - 1e-3),
+                                                              grown(other_box, ROUTE_SPACE / 2 - 1e-3), "and"):
+                        raise ValueError(f"{route.net} and {other.net} routes come within {ROUTE_SPACE} um on {layer}")
+            for name, block in placed.items():
+                metal = [shape for shape in block.metal(layer, route.net)
+                         if not any(gdstk.boolean(shape, join, "and") for join in route.joins)]
+                if gdstk.boolean(grown(box, METAL_SPACE - 1e-3), metal, "and"):
+                    raise ValueError(f"{route.net} route on {layer} comes within {METAL_SPACE} um of other metal "
+                                     f"of {name}")
+
+
+def draw_floorplan(placed, routes):
+    top = gdstk.Cell("sablo_floorplan")
+    for name, block in placed.items():
+        top.add(block.reference(block.view.cell))
+        x0, y0, x1, y1 = block.box()
+        top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=OUTLINE[0], datatype=OUTLINE[1]))
+        top.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=OUTLINE[0], texttype=OUTLINE[1]))
+
+        # Mark each port's metal on its pin layer
+        for port, pieces in block.view.ports.items():
+            for layer, polygon in pieces:
+                shape = block.polygon(polygon)
+                shape.layer, shape.datatype = PIN_MARKS[layer]
+                top.add(shape)
+
+    # Draw the routes with their cuts and label each in the middle of its longest segment
+    for route in routes:
+        for box in route.boxes():
+            rect(top, route.layer, *box)
+        for box, low, high, _ in route.vias:
+            via_stack(top, *box, low, high)
+        (xa, ya), (xb, yb) = max(zip(route.points, route.points[1:]),
+                                  key=lambda pair: abs(pair[1][0] - pair[0][0]) + abs(pair[1][1] - pair[0][1]))
+        label(top, route.layer, route.net, (xa + xb) / 2, (ya + yb) / 2)
+    return top
+
+
+def route_table(routes, figures):
+    rows = [(route.net, route.start, route.end, route.layer, route.length(), route.width, route.capacitance(figures))
+            for route in routes]
+    nets = {}
+    for row in rows:
+        nets[row[0]] = nets.get(row[0], 0.0) + row[6]
+    return rows, nets
+
+
+def write_route_table(path, rows, nets, figures, size):
+    lines = [
+        ".. Generated by layout/sablo_layout.py from the floorplan of sablo_top, do not edit",
+        "",
+        ".. list-table:: Routes between the blocks",
+        "   :header-rows: 1",
+        "",
+        "   * - Net",
+        "     - From",
+        "     - To",
+        "     - Layer",
+        "     - Length (um)",
+        "     - Width (um)",
+        "     - Capacitance (fF)",
+    ]
+    for net, start, end, layer, length, width, capacitance in rows:
+        lines += [f"   * - {net}", f"     - {start}", f"     - {end}", f"     - {layer}", f"     - {length:.2f}",
+                  f"     - {width:.2f}", f"     - {capacitance:.2f}"]
+    lines += ["", ".. list-table:: Wiring capacitance to substrate a net", "   :header-rows: 1", "",
+              "   * - Net", "     - Capacitance (fF)"]
+    for net, capacitance in nets.items():
+        lines += [f"   * - {net}", f"     - {capacitance:.2f}"]
+    lines += ["", ".. list-table:: Capacitance to substrate of each layer, nominal, from sky130A.tech",
+              "   :header-rows: 1", "", "   * - Layer", "     - Area (aF/um2)", "     - Perimeter (aF/um)",
+              "     - Lines"]
+    for layer in sorted({row[3] for row in rows}, key=METALS.index):
+        area_cap, perimeter_cap, area_line, perimeter_line = figures[layer]
+        lines += [f"   * - {layer}", f"     - {area_cap:g}", f"     - {perimeter_cap:g}",
+                  f"     - {area_line}, {perimeter_line}"]
+    lines += ["", "Each capacitance is the drawn route's area and perimeter times the nominal figures of its layer, "
+              "and cells/sablo_top.spice carries each route as one capacitor to VSS. "
+              f"The floorplan's box is {size[0]:.2f} by {size[1]:.2f} um.", ""]
+    with open(path, "w") as file:
+        file.write("\n".join(lines))
+
+
+def spice_lines(routes, figures):
+    return [f"cwire_{route.name} {route.net} VSS {route.capacitance(figures):.2f}f $ {route.layer}, "
+            f"{route.length():.2f} x {route.width:.2f} um, {route.start} to {route.end}" for route in routes]
+
+
+# Comparator floorplan
+# Every strip and finger of the symmetric part sits on a lattice of half a finger pitch, PMOS and
+# NMOS strips on even steps and fingers on odd ones, with the input pair half a step aside. Stubs,
+# straps and strips then meet only where they are meant to. The PK half lies left of x = 0 and the
+# REF half is its mirror image with the nets exchanged.
+STEP = 0.395
+MIRROR = {"out_pk": "out_ref", "drain_pk": "drain_ref", "set_n": "reset_n", "set_mid": "reset_mid",
+          "set_low": "reset_low", "set_high": "reset_high", "ok_hold": "ok_n"}
+MIRROR.update({value: key for key, value in list(MIRROR.items())})
+STRIP = 0.29
+THIN_METAL = 0.23
+
+# Diffusions of the left half as (first strip in steps, width, strip nets, fingers as (gate, length))
+# A finger whose gate is on the net of both its strips is a dummy.
+PMOS_HALF = [
+    (-28, 0.42, ("VDD", "ok_hold"), (("ok_n", 0.5),)),
+    (-24, 1.26, ("ok_hold", "set_high", "VDD"), (("VSS", 0.5), ("set_n", 0.5))),
+    (-14, 0.42, ("VDD", "set_mid", "set_n"), (("out_ref", 0.5), ("CLK", 0.5))),
+    (-8, 0.42, ("drain_pk", "drain_pk", "out_pk"), (("drain_pk", 0.5), ("out_ref", 0.5))),
+]
+NMOS_HALF = [(-12, 0.42, ("VSS", "VSS", "out_pk"), (("VSS", 0.5), ("clkb", 0.5)))]
+NMOS_CENTRE = (-6, 0.42, ("set_n", "set_low", "out_pk", "VSS", "out_ref", "reset_low", "reset_n"),
+               (("VDD", 0.5), ("out_ref", 0.5), ("out_ref", 0.5), ("out_pk", 0.5), ("out_pk", 0.5), ("VDD", 0.5)))
+# The two diffusions of the input pair read d A B d and d B A d, A for the PK devices and B for REF.
+INPUT_LEFT = (-9, 0.5, ("drain_pk", "drain_pk", "tail", "drain_ref", "drain_ref"),
+              (("drain_pk", 0.5), ("PKP", 0.5), ("REF", 0.5), ("drain_ref", 0.5)))
+
+# Devices off the lattice as (left edge, width, strip nets, fingers)
+# The clock inverter fills the gap between the REF buffer and latch, its supplies on the core's side.
+TAIL = (-0.54, 0.42, ("limit", "tail"), (("clkb", 0.5),))
+LIMIT = (-12.785, 0.42, ("VDD", "limit"), (("VSS", 0.5),))
+KEEP = (-11.955, 0.42, ("VSS", "ok_hold"), (("ok_n", 2.0),))
+CLOCK = {"p": (6.175, 0.42, ("VDD", "clkb"), (("CLK", 0.5),)), "n": (5.675, 0.42, ("VSS", "clkb"), (("CLK", 1.5),))}
+OUTPUT = {kind: (12.455, 1.0, (supply, "OK"), (("ok_n", 0.5),)) for kind, supply in (("p", "VDD"), ("n", "VSS"))}
+# Gates that one poly line carries from the PMOS to the NMOS row: keeper, holder, output and clock inverters
+SHARED_GATES = (-10.665, 10.665, 12.995, 6.715)
+
+# Heights, from the PMOS row's gate edge at y = 0
+JOG_Y = -0.8
+MID_TOP = -1.25
+NMOS_EDGE = -5.15
+LOW_Y = -5.95
+VSS_RAIL = (-8.35, -7.55)
+UPPER_BOTTOM = 0.74
+INPUT_EDGE = 4.7
+INPUT_Y = 5.7
+VDD_RAIL = (6.2, 7.0)
+PITCH = 0.5
+
+# Depth of each metal2 track under the top of the gate channel (MID), and track of the channel over the
+# PMOS row (UPPER)
+MID_TRACKS = {"VSS": 0.0, "set_n": 0.0, "reset_n": 0.0, "CLK": 0.5, "clkb": 1.1, "out_ref": 2.3, "out_pk": 2.8,
+              "VDD": 3.4}
+UPPER_TRACKS = {"limit": 1, "tail": 2, "drain_pk": 4, "drain_ref": 5, "VDD": 6}
+# VDD shields, one over the outputs' pair of tracks and one under the drains' pair, so that each
+# member of a pair has the same neighbours
+SHIELDS = {"MID": MID_TOP - 1.7, "UPPER": UPPER_BOTTOM + 3 * PITCH}
+# The latch nodes run under the NMOS row, apart from each other and away from the core
+LOW_TRACKS = {"ok_hold": -6.55, "ok_n": -7.25}
+# Extents to which tracks near the core are drawn, so that each half sees the same metal
+# The REF drain and output tracks run on past their last landing, which evens out the loads that
+# extraction finds on the two halves; a 0.2 fF difference moves the offset by about 7 mV at 5.25 V.
+BALANCED = {"MID": {"CLK": (-6.915, 6.915), "VDD": (-5.53, 5.53), "out_ref": (-9.0, 0.79)},
+            "UPPER": {"drain_pk": (-3.555, 3.555), "drain_ref": (-4.7, 4.7)}}
+# Drains joined from the PMOS to the NMOS row on metal1
+STRAPS = ("out_pk", "out_ref", "set_n", "reset_n", "ok_hold", "ok_n", "clkb", "OK")
+# The latch-node capacitors sit over the VSS rail, one each side
+HOLD_CAP = 1.5
+HOLD_CAP_X = 11.3
+
+
+def mirrored(group, nets=MIRROR):
+    first, width, strips, fingers = group
+    return (-first - 2 * (len(strips) - 1), width, tuple(nets.get(net, net) for net in reversed(strips)),
+            tuple((nets.get(gate, gate), length) for gate, length in reversed(fingers)))
+
+
+def gate_head(cell, x, y):
+    """Contact a poly line at (x, y) up to a metal1 pad."""
+    rect(cell, "npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    for layer in ("licon", "mcon"):
+        rect(cell, layer, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    rect(cell, "li", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+    rect(cell, "met1", x - 0.115, y - 0.145, x + 0.115, y + 0.145)
+
+
+def device_row(cell, x0, edge, sign, width, lengths, heads):
+    """Draw one diffusion of vertical 5 V fingers of any lengths, with a gate pad where heads says so.
+
+    As in mos_row, edge is the diffusion edge on the gate side and sign points into the diffusion.
+    The implants are left to the caller. Returns the strip and finger centres and the y range of
+    the strips' metal1.
+    """
+    def y(local):
+        return edge + sign * local
+
+    x1 = x0 + (len(lengths) + 1) * STRIP + sum(lengths)
+    rect(cell, "diff", x0, y(0), x1, y(width))
+    rect(cell, "npc", x0, y(-0.505), x1, y(-0.135))
+
+    # Draw the fingers with their gate pads
+    strips, centres, x = [], [], x0
+    for length in lengths:
+        strips.append(x + STRIP / 2)
+        centres.append(x + STRIP + length / 2)
+        x += STRIP + length
+    strips.append(x + STRIP / 2)
+    for x, length, head in zip(centres, lengths, heads):
+        rect(cell, "poly", x - length / 2, y(-0.485 if head else -0.13), x + length / 2, y(width + 0.13))
+        if head:
+            gate_head(cell, x, y(-0.32))
+
+    # Contact every strip up to metal1
+    # The li is kept 0.35 um long and the metal1 as long as the diffusion, over the kit's smallest areas.
+    for x in strips:
+        _, low, _, high = cut_array(cell, "licon", x - 0.205, y(0), x + 0.205, y(width))
+        rect(cell, "li", x - 0.085, low - 0.09, x + 0.085, high + 0.09)
+        cut_array(cell, "mcon", x - 0.085, low, x + 0.085, high, margin=0)
+        low, high = min(low - 0.06, y(0), y(width)), max(high + 0.06, y(0), y(width))
+        _, low, _, high = rect(cell, "met1", x - THIN_METAL / 2, low, x + THIN_METAL / 2, high)
+    return strips, centres, (low, high)
+
+
+def draw_comparator(cell):
+    tracks = {}
+    mid = {net: MID_TOP - depth for net, depth in MID_TRACKS.items()}
+    upper = {net: UPPER_BOTTOM + index * PITCH for net, index in UPPER_TRACKS.items()}
+
+    def line(x, y0, y1):
+        rect(cell, "met1", x - THIN_METAL / 2, y0, x + THIN_METAL / 2, y1)
+
+    # The guards' VSS track is two pieces, one each side of the set_n and reset_n pieces.
+    def land(y, net, x):
+        tracks.setdefault((y, net, net == "VSS" and x > 0), []).append(x)
+        rect(cell, "via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        rect(cell, "met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+
+    def land_via2(y, net, x):
+        tracks.setdefault((y, net, False), []).append(x)
+        rect(cell, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        rect(cell, "met3", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+    def draw_row(edge, sign, groups, shared=()):
+        """Draw diffusions given as (left edge, width, strips, fingers), tie their dummies and list the rest."""
+        strips, gates = [], []
+        pad = sorted((edge - sign * 0.465, edge - sign * 0.175))
+        for x0, width, nets, fingers in groups:
+            lengths = [length for _, length in fingers]
+            centres = [x0 + STRIP * (index + 1) + sum(lengths[:index]) + length / 2
+                       for index, length in enumerate(lengths)]
+            heads = [all(abs(x - other) > 0.01 for other in shared) for x in centres]
+            xs, centres, contacts = device_row(cell, x0, edge, sign, width, lengths, heads)
+            for index, (x, (gate, _)) in enumerate(zip(centres, fingers)):
+                if gate == nets[index] == nets[index + 1]:
+                    outer = xs[0] if index == 0 else xs[-1]
+                    rect(cell, "met1", min(x, outer) - 0.115, pad[0], max(x, outer) + 0.115, pad[1])
+                    line(outer, min(pad[0], contacts[0]), max(pad[1], contacts[1]))
+                elif heads[index]:
+                    gates.append((x, gate))
+            strips += [(x, net, contacts) for x, net in zip(xs, nets)]
+        return strips, gates
+
+    def on_lattice(groups):
+        return [(first * STEP - STRIP / 2, width, nets, fingers) for first, width, nets, fingers in groups]
+
+    def implant(kind, strips, bottom, top):
+        xs = [x for x, _, _ in strips]
+        rect(cell, IMPLANTS[kind], min(xs) - STRIP / 2 - IMPLANT, bottom - IMPLANT,
+             max(xs) + STRIP / 2 + IMPLANT, top + IMPLANT)
+        return min(xs) - STRIP / 2, max(xs) + STRIP / 2
+
+    # Draw the PMOS row, gates down, and the NMOS row, gates up
+    right = [mirrored(group) for group in reversed(PMOS_HALF)]
+    pmos, pmos_gates = draw_row(0.0, 1, [LIMIT] + on_lattice(PMOS_HALF) + [TAIL] + on_lattice(right)
+                                + [CLOCK["p"], OUTPUT["p"]], SHARED_GATES)
+    hold = (-KEEP[0] - (2 * STRIP + 2.0), KEEP[1], ("ok_n", "VSS"), (("ok_hold", 2.0),))
+    nmos, nmos_gates = draw_row(NMOS_EDGE, -1, [KEEP] + on_lattice(NMOS_HALF + [NMOS_CENTRE])
+                                + on_lattice([mirrored(group) for group in NMOS_HALF])
+                                + [CLOCK["n"], hold, OUTPUT["n"]], SHARED_GATES)
+    pmos_left, pmos_right = implant("p", pmos, 0.0, max(group[1] for group in PMOS_HALF))
+    nmos_left, nmos_right = implant("n", nmos, NMOS_EDGE - OUTPUT["n"][1], NMOS_EDGE)
+    tip_implant(cell, nmos_left, NMOS_EDGE, nmos_right, NMOS_EDGE - OUTPUT["n"][1])
+
+    # Carry each shared gate from the PMOS to the NMOS row, and contact the clock inverter's in the
+    # gate channel and the latch inverters' under the NMOS row
+    for x in SHARED_GATES:
+        rect(cell, "poly", x - 0.25, NMOS_EDGE, x + 0.25, 0.0)
+    gate_head(cell, SHARED_GATES[3], mid["CLK"])
+    land(mid["CLK"], "CLK", SHARED_GATES[3])
+    for x, net, width in zip(SHARED_GATES, ("ok_n", "ok_hold", "ok_n"), (KEEP[1], KEEP[1], OUTPUT["n"][1])):
+        foot = NMOS_EDGE - width
+        rect(cell, "poly", x - 0.25, foot - 0.485, x + 0.25, foot)
+        rect(cell, "npc", x - 0.25, foot - 0.505, x + 0.25, foot - 0.135)
+        gate_head(cell, x, foot - 0.32)
+        line(x, LOW_TRACKS[net], foot - 0.32)
+        land(LOW_TRACKS[net], net, x)
+
+    # Route the PMOS strips up to the VDD rail or the upper tracks
+    # The buffer supplies feed the shields, and the shields' gate track on metal3, which passes the
+    # precharge gates' stubs with less coupling than a metal1 line beside them.
+    for x, net, (low, high) in pmos:
+        if net == "VDD":
+            line(x, high - 0.1, VDD_RAIL[0] + 0.1)
+            if abs(abs(x) - 14 * STEP) < 0.01:
+                for y in (SHIELDS["UPPER"], upper["VDD"]):
+                    land(y, "VDD", x)
+                rect(cell, "met3", x - 0.165, mid["VDD"], x + 0.165, SHIELDS["UPPER"])
+                for y in (mid["VDD"], SHIELDS["MID"], SHIELDS["UPPER"]):
+                    land_via2(y, "VDD", x)
+        elif net in UPPER_TRACKS:
+            line(x, high - 0.1, upper[net])
+            land(upper[net], net, x)
+        elif net == "clkb":
+            line(x, high - 0.1, UPPER_BOTTOM + 0.25)
+            via_stack(cell, x - 0.25, UPPER_BOTTOM - 0.25, x + 0.25, UPPER_BOTTOM + 0.25, "met1", "met4")
+
+    # Route the NMOS strips down to the VSS rail, and the keepers' sources up to the guards' gate track
+    for x, net, (low, high) in nmos:
+        if net == "VSS":
+            line(x, VSS_RAIL[1] - 0.1, high + 0.1)
+            if abs(abs(x) - abs(KEEP[0] + STRIP / 2)) < 0.01:
+                line(x, low - 0.1, mid["VSS"])
+                land(mid["VSS"], "VSS", x)
+
+    # Join each drain from the PMOS to the nearest NMOS strip, with a jog under the PMOS gates
+    # Other PMOS strips of the net are joined along the jog, other NMOS strips under the NMOS row.
+    for net in STRAPS:
+        ups = [(x, contacts) for x, name, contacts in pmos if name == net]
+        downs = [(x, contacts) for x, name, contacts in nmos if name == net]
+        (up, up_contacts), (down, down_contacts) = min(
+            ((a, b) for a in ups for b in downs), key=lambda pair: abs(pair[0][0] - pair[1][0]))
+        line(up, JOG_Y - THIN_METAL / 2, up_contacts[0] + 0.1)
+        xs = [x for x, _ in ups] + [down]
+        rect(cell, "met1", min(xs) - THIN_METAL / 2, JOG_Y - THIN_METAL / 2,
+             max(xs) + THIN_METAL / 2, JOG_Y + THIN_METAL / 2)
+        for x, contacts in ups:
+            line(x, JOG_Y, contacts[0] + 0.1)
+        line(down, down_contacts[1] - 0.1, JOG_Y)
+        if len(downs) > 1:
+            rect(cell, "met1", min(x for x, _ in downs) - THIN_METAL / 2, LOW_Y - THIN_METAL / 2,
+                 max(x for x, _ in downs) + THIN_METAL / 2, LOW_Y + THIN_METAL / 2)
+            for x, contacts in downs:
+                line(x, LOW_Y, contacts[0] + 0.1)
+        if net in MID_TRACKS:
+            land(mid[net], net, down)
+        if net in LOW_TRACKS:
+            line(down, LOW_TRACKS[net], down_contacts[0] + 0.1)
+            land(LOW_TRACKS[net], net, down)
+
+    # Drop every gate onto its track
+    for x, gate in pmos_gates:
+        line(x, mid[gate], -0.175)
+        land(mid[gate], gate, x)
+    for x, gate in nmos_gates:
+        line(x, NMOS_EDGE + 0.175, mid[gate])
+        land(mid[gate], gate, x)
+
+    # Contact the tail switch's gate from above too, where clkb arrives from the clock inverter,
+    # so that clkb reaches both clears from x = 0 by equal lengths
+    # The run is on metal4, well above the core, which it loads little, and the stack over the gate
+    # is held narrow on metal1 to pass between the tail switch's strips.
+    rect(cell, "poly", -0.25, 0.42, 0.25, 0.42 + 0.485)
+    gate_head(cell, 0.0, UPPER_BOTTOM)
+    rect(cell, "met1", -0.13, UPPER_BOTTOM - 0.16, 0.13, UPPER_BOTTOM + 0.16)
+    rect(cell, "met2", -0.14, UPPER_BOTTOM - 0.19, 0.14, UPPER_BOTTOM + 0.19)
+    for layer in ("met3", "met4"):
+        rect(cell, layer, -0.25, UPPER_BOTTOM - 0.25, 0.25, UPPER_BOTTOM + 0.25)
+    rect(cell, "via1", -0.075, UPPER_BOTTOM - 0.075, 0.075, UPPER_BOTTOM + 0.075)
+    for layer in ("via2", "via3"):
+        rect(cell, layer, -0.1, UPPER_BOTTOM - 0.1, 0.1, UPPER_BOTTOM + 0.1)
+    clock = [x for x, net, _ in pmos if net == "clkb"][0]
+    rect(cell, "met4", -0.25, UPPER_BOTTOM - 0.15, clock + 0.25, UPPER_BOTTOM + 0.15)
+
+    # Bring CLK up from the bottom edge on metal3 at x = 0, between the precharge gates,
+    # and take OK down to the bottom edge on metal2
+    left_edge = pmos_left - 0.5
+    right_edge = max(pmos_right, nmos_right) + 0.5
+    bottom = VSS_RAIL[0] - 0.3
+    rect(cell, "met3", -0.165, bottom, 0.165, mid["CLK"])
+    land_via2(mid["CLK"], "CLK", 0.0)
+    label(cell, "met3", "CLK", 0.0, bottom + 0.2)
+    flag = max(x for x, net, _ in nmos if net == "OK")
+    line(flag, LOW_Y, NMOS_EDGE - OUTPUT["n"][1])
+    land(LOW_Y, "OK", flag)
+    rect(cell, "met2", flag + 0.07, bottom, flag + 0.35, LOW_Y + 0.14)
+    label(cell, "met2", "OK", flag + 0.2, bottom + 0.2)
+
+    # Draw the input pair under the VDD rail, gates up
+    pair = on_lattice([INPUT_LEFT, mirrored(INPUT_LEFT, {"PKP": "PKN"})])
+    inputs, input_gates = draw_row(INPUT_EDGE, -1, pair)
+    implant("p", inputs, INPUT_EDGE - INPUT_LEFT[1], INPUT_EDGE)
+    for x, net, (low, _) in inputs:
+        line(x, upper[net], low + 0.1)
+        land(upper[net], net, x)
+    references = []
+    for x, gate in input_gates:
+        line(x, INPUT_EDGE + 0.175, INPUT_Y)
+        if gate == "REF":
+            references.append(x)
+        else:
+            land(INPUT_Y, gate, x)
+            rect(cell, "met2", x - 0.14, INPUT_Y, x + 0.14, VDD_RAIL[1])
+            label(cell, "met2", gate, x, VDD_RAIL[1] - 0.2)
+    rect(cell, "met1", min(references) - 0.13, INPUT_Y - 0.16, max(references) + 0.13, INPUT_Y + 0.16)
+    land(INPUT_Y, "REF", 0.0)
+    rect(cell, "met2", -0.14, INPUT_Y, 0.14, VDD_RAIL[1])
+    label(cell, "met2", "REF", 0.0, VDD_RAIL[1] - 0.2)
+
+    # Draw the rails, each with its tap
+    well = (pmos_left - WELL, -WELL, pmos_right + WELL, VDD_RAIL[1] + WELL)
+    rect(cell, "nwell", *well)
+    tap(cell, "n", pmos_left, VDD_RAIL[0] + 0.2, pmos_right, VDD_RAIL[0] + 0.61)
+    tap(cell, "p", left_edge + 0.2, VSS_RAIL[0] + 0.2, right_edge - 0.2, VSS_RAIL[0] + 0.61)
+    rect(cell, "met1", left_edge, VDD_RAIL[0], right_edge, VDD_RAIL[1])
+    rect(cell, "met1", left_edge, VSS_RAIL[0], right_edge, VSS_RAIL[1])
+    label(cell, "met1", "VDD", 0.0, sum(VDD_RAIL) / 2)
+    label(cell, "met1", "VSS", 0.0, sum(VSS_RAIL) / 2)
+
+    # Place the latch-node capacitors over the VSS rail, each tied to its keeper's drain
+    # The bottom plate reaches the rail through a margin grown under the capm, which no via2 may come near.
+    for side in (-1, 1):
+        x0 = side * HOLD_CAP_X - (HOLD_CAP if side < 0 else 0)
+        y0 = VSS_RAIL[1] - 0.05
+        mim(cell, x0, y0, HOLD_CAP)
+        via_stack(cell, x0 - 0.2, y0 - 0.5, x0 + HOLD_CAP + 0.2, y0, "met1", "met3")
+        node = side * abs(KEEP[0] + 2 * STRIP + 2.0 - STRIP / 2)
+        via_stack(cell, node - 0.25, LOW_Y - 0.25, node + 0.25, LOW_Y + 0.25, "met1", "met4")
+        rect(cell, "met4", node - 0.25, LOW_Y - 0.55, x0 + HOLD_CAP / 2, LOW_Y + 0.25)
+
+    # Draw every metal2 track from its first landing to its last, and merge landings too close for two pads
+    for channel, levels in (("MID", mid), ("UPPER", upper)):
+        for net, (x0, x1) in BALANCED[channel].items():
+            rect(cell, "met2", x0 - 0.2, levels[net] - 0.14, x1 + 0.2, levels[net] + 0.14)
+    for (y, _, _), xs in tracks.items():
+        rect(cell, "met2", min(xs) - 0.2, y - 0.14, max(xs) + 0.2, y + 0.14)
+        xs = sorted(xs)
+        for a, b in zip(xs, xs[1:]):
+            if b - a < 0.6:
+                rect(cell, "met1", a, y - 0.16, b, y + 0.16)
+
+    # Cover every device with the thick-oxide marker
+    rect(cell, "hvi", left_edge, VSS_RAIL[0] - 0.3, right_edge, well[3])
+
+
+CELLS = (("sablo_core", draw_core), ("sablo_header", draw_header), ("sablo_tank", draw_tank),
+         ("sablo_detector", draw_detector), ("sablo_comparator", draw_comparator))
+
+
+def draw_cells():
+    cells = {}
+    for name, draw in CELLS:
         print(f"drawing {name}")
-        library = gdstk.Library(name, unit=1e-6, precision=1e-9)
-        cell = library.new_cell(name)
+        cell = gdstk.Cell(name)
         draw(cell)
+        cells[name] = cell
+    return cells
+
+
+def main():
+    for folder in ("build/gds", "build/lef", "doc"):
+        os.makedirs(folder, exist_ok=True)
+    cells = draw_cells()
+    for name, cell in cells.items():
+        library = gdstk.Library(name, unit=1e-6, precision=1e-9)
+        library.add(cell)
         path = f"build/gds/{name}.gds"
         library.write_gds(path)
         (x0, y0), (x1, y1) = cell.bounding_box()
         print(f"{name}: {x1 - x0:.2f} x {y1 - y0:.2f} um, from ({x0:.2f}, {y0:.2f}) to ({x1:.2f}, {y1:.2f}), "
               f"written to {path}")
+        lef = f"build/lef/{name}.lef"
+        write_lef(cell, lef)
+        print(f"{name}: abstract written to {lef}")
+
+    # Place and route the blocks of sablo_top
+    print("placing sablo_floorplan")
+    placed, routes = floorplan(cells)
+    top = draw_floorplan(placed, routes)
+    library = gdstk.Library("sablo_floorplan", unit=1e-6, precision=1e-9)
+    library.add(top, *top.dependencies(True))
+    path = "build/gds/sablo_floorplan.gds"
+    library.write_gds(path)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"sablo_floorplan: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2, written to {path}")
+
+    # Report the routes and their capacitance to substrate
+    figures = wire_capacitance()
+    rows, nets = route_table(routes, figures)
+    print(f"{'net':6} {'from':16} {'to':16} {'layer':5} {'length':>7} {'width':>6} {'fF':>6}")
+    for net, start, end, layer, length, width, capacitance in rows:
+        print(f"{net:6} {start:16} {end:16} {layer:5} {length:7.2f} {width:6.2f} {capacitance:6.2f}")
+    for net, capacitance in nets.items():
+        print(f"{net:6} total {capacitance:.2f} fF")
+    write_route_table("doc/floorplan_routes.inc", rows, nets, figures, (x1 - x0, y1 - y0))
+    print("route table written to doc/floorplan_routes.inc, wiring of cells/sablo_top.spice:")
+    for line in spice_lines(routes, figures):
+        print(line)
 
 
 if __name__ == "__main__":
