@@ -20,7 +20,7 @@ define stamp
 	  "$$(git diff --quiet HEAD -- . 2>/dev/null || echo ' with uncommitted changes')" > $(1)/run.txt
 endef
 
-.PHONY: all gmid layout implants plots startup supply tank detector comparator crossings mismatch comparator-mismatch sweeps sweep-tables datasheet-runs datasheet unit test clean
+.PHONY: all gmid layout implants plots startup supply tank detector comparator crossings mismatch comparator-mismatch keying-mismatch sweeps sweep-tables datasheet-runs datasheet unit test clean
 
 all: gmid layout
 
@@ -75,23 +75,57 @@ comparator:
 	$(SIGNOFF) sim signoff/sablo.toml comparator --corner fast --at vdd=5.25 --at temp=105
 
 # Crossings of the ranges, outside sign-off
-crossings:
+CROSSINGS_JOBS ?= 8
+CROSSINGS_SKEWED = $(SIGNOFF) sim $(STUDIES) startup keying --corner sf,fs,slow_passives_low,fast_passives_high --at vdd=2.7,5.25 --at temp=-40,105 --samples 0 -j $(CROSSINGS_JOBS) --out build/studies/crossings_skewed
+CROSSINGS_SUPPLY = $(SIGNOFF) sim $(STUDIES) startup keying --corner fast_low_supply,slow_high_supply --at temp=-40,105 --samples 0 -j $(CROSSINGS_JOBS) --out build/studies/crossings_supply
+CROSSINGS_BLOCKS = $(SIGNOFF) sim $(STUDIES) tank detector comparator --corner sf,fs,slow_passives_low,fast_passives_high --at vdd=2.7,5.25 --at temp=-40,105 --samples 0 -j $(CROSSINGS_JOBS) --out build/studies/crossings_blocks
+CROSSINGS_LINK_FAULT = $(SIGNOFF) sim $(STUDIES) link_fault --corner sf,fs,slow_passives_low,fast_passives_high --at vdd=2.7,5.25 --at primary=0,1 --at temp=-40,105 --samples 0 -j $(CROSSINGS_JOBS) --out build/studies/crossings_link_fault
+
+crossings: SHELL := /bin/bash
+crossings: layout
 	@mkdir -p build/studies
-	$(SIGNOFF) sim $(STUDIES) startup keying --corner sf,fs,slow_passives_low,fast_passives_high --at vdd=2.7,5.25 --at temp=-40,105 --samples 0 --out build/studies/crossings_skewed | tee build/studies/crossings_skewed.log
-	$(SIGNOFF) sim $(STUDIES) startup keying --corner fast_low_supply,slow_high_supply --at temp=-40,105 --samples 0 --out build/studies/crossings_supply | tee build/studies/crossings_supply.log
-	$(SIGNOFF) sim $(STUDIES) tank detector comparator --corner sf,fs,slow_passives_low,fast_passives_high --at vdd=2.7,5.25 --at temp=-40,105 --samples 0 --out build/studies/crossings_blocks | tee build/studies/crossings_blocks.log
-	$(SIGNOFF) sim $(STUDIES) link_fault --corner sf,fs,slow_passives_low,fast_passives_high --at vdd=2.7,5.25 --at primary=0,1 --at temp=-40,105 --samples 0 --out build/studies/crossings_link_fault | tee build/studies/crossings_link_fault.log
+	set -o pipefail; $(CROSSINGS_SKEWED) 2>&1 | tee build/studies/crossings_skewed.log; echo $$? > build/studies/crossings_skewed.status
+	$(call stamp,build/studies/crossings_skewed,$(CROSSINGS_SKEWED))
+	set -o pipefail; $(CROSSINGS_SUPPLY) 2>&1 | tee build/studies/crossings_supply.log; echo $$? > build/studies/crossings_supply.status
+	$(call stamp,build/studies/crossings_supply,$(CROSSINGS_SUPPLY))
+	set -o pipefail; $(CROSSINGS_BLOCKS) 2>&1 | tee build/studies/crossings_blocks.log; echo $$? > build/studies/crossings_blocks.status
+	$(call stamp,build/studies/crossings_blocks,$(CROSSINGS_BLOCKS))
+	set -o pipefail; $(CROSSINGS_LINK_FAULT) 2>&1 | tee build/studies/crossings_link_fault.log; echo $$? > build/studies/crossings_link_fault.status
+	$(call stamp,build/studies/crossings_link_fault,$(CROSSINGS_LINK_FAULT))
+	@for run in crossings_skewed crossings_supply crossings_blocks crossings_link_fault; do \
+	  status=$$(cat build/studies/$$run.status 2>/dev/null); \
+	  if [ "$$status" != 0 ]; then echo "$$run: signoff sim exited $${status:-without a status}, see build/studies/$$run.log"; failed=1; fi; \
+	done; exit $${failed:-0}
 
 # Thirty mismatch samples of keying, the comparator offset and its low-input decisions
-mismatch: comparator-mismatch
-	@mkdir -p build/studies
-	$(SIGNOFF) sim $(STUDIES) keying --corner slow,fast --samples 30 --out build/studies/mismatch_keying | tee build/studies/mismatch_keying.log
+MISMATCH_JOBS ?= 8
+MISMATCH_KEYING = $(SIGNOFF) sim $(STUDIES) keying --corner slow,fast --samples 30 -j $(MISMATCH_JOBS) --out build/studies/mismatch_keying
+MISMATCH_OFFSET = $(SIGNOFF) sim $(STUDIES) offset --corner tt,slow,fast --samples 30 -j $(MISMATCH_JOBS) --out build/studies/mismatch_offset
+MISMATCH_LOW_INPUT = $(SIGNOFF) sim $(STUDIES) low_input --corner slow --samples 30 -j $(MISMATCH_JOBS) --out build/studies/mismatch_low_input
 
-comparator-mismatch:
+mismatch: comparator-mismatch keying-mismatch
+
+keying-mismatch: SHELL := /bin/bash
+keying-mismatch: layout
 	@mkdir -p build/studies
-	$(SIGNOFF) sim $(STUDIES) offset --corner tt,slow,fast --samples 30 --out build/studies/mismatch_offset | tee build/studies/mismatch_offset.log
-	$(call stamp,build/studies/mismatch_offset,signoff sim $(STUDIES) offset --corner tt$(comma)slow$(comma)fast --samples 30)
-	$(SIGNOFF) sim $(STUDIES) low_input --corner slow --samples 30 --out build/studies/mismatch_low_input | tee build/studies/mismatch_low_input.log
+	set -o pipefail; $(MISMATCH_KEYING) 2>&1 | tee build/studies/mismatch_keying.log; echo $$? > build/studies/mismatch_keying.status
+	$(call stamp,build/studies/mismatch_keying,$(MISMATCH_KEYING))
+	@for run in mismatch_keying; do \
+	  status=$$(cat build/studies/$$run.status 2>/dev/null); \
+	  if [ "$$status" != 0 ]; then echo "$$run: signoff sim exited $${status:-without a status}, see build/studies/$$run.log"; failed=1; fi; \
+	done; exit $${failed:-0}
+
+comparator-mismatch: SHELL := /bin/bash
+comparator-mismatch: layout
+	@mkdir -p build/studies
+	set -o pipefail; $(MISMATCH_OFFSET) 2>&1 | tee build/studies/mismatch_offset.log; echo $$? > build/studies/mismatch_offset.status
+	$(call stamp,build/studies/mismatch_offset,$(MISMATCH_OFFSET))
+	set -o pipefail; $(MISMATCH_LOW_INPUT) 2>&1 | tee build/studies/mismatch_low_input.log; echo $$? > build/studies/mismatch_low_input.status
+	$(call stamp,build/studies/mismatch_low_input,$(MISMATCH_LOW_INPUT))
+	@for run in mismatch_offset mismatch_low_input; do \
+	  status=$$(cat build/studies/$$run.status 2>/dev/null); \
+	  if [ "$$status" != 0 ]; then echo "$$run: signoff sim exited $${status:-without a status}, see build/studies/$$run.log"; failed=1; fi; \
+	done; exit $${failed:-0}
 
 # Supply, trim and mismatch sweeps, outside sign-off
 SWEEPS := signoff/studies/sablo_sweeps.toml
