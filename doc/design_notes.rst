@@ -157,3 +157,26 @@ Comparator latch at sf, -40 C, 2.7 V
    5. W 1.05 um also passed sf and slow, 2.7 V, 105 C, so W 0.84 um was at the edge and W 1.26 um leaves one step of margin.
 
    The comparator bench judges some decisions whose input steps 2.5 ns into the evaluation. At slow, 2.7 V, 105 C the StrongARM resolves 5 to 6 ns after the clock edge, so attempts 1 and 2, which loaded its outputs, failed there first. The bench was left as it is, since it asks the comparator to decide before its input moves. The case is kept as the studies row ``comparator_decisions_crossings``.
+
+Comparator slow once its wiring was drawn
+   The schematic carried 0.5 fF of estimated wiring on each node. Drawn, the StrongARM outputs carry about 6 fF, its drains 4.7 fF, clkb and CLK 6.5 fF and ok_n 10 fF (Magic, capacitance only). With the tail limiter at L 4 um and the clock inverter's NMOS at L 2 um the drawn comparator could not decide at slow, 2.7 V before the comparator bench moves its input 2.5 ns into the evaluation. The schematic with 1 fF on every node already made 3 wrong decisions at slow, -40 C, 2.7 V. The attempts, each on the drawn cell:
+
+   1. Limiter at L 2 um: 13 and 12 wrong decisions at slow, 2.7 V, -40 and 105 C.
+   2. Limiter at L 1 um: one wrong decision at each temperature.
+   3. Limiter at L 0.5 um with the clock NMOS at L 2 um: one wrong decision at 105 C, because clkb fell 1.2 ns late.
+   4. Latch-node capacitors shrunk to 0.8 um: no help.
+   5. Limiter at L 0.5 um and clock NMOS at L 1.5 um: no wrong decision at the three sign-off corners or the 16 crossing points, with an oxide stress of at most 5.454 V. This was kept.
+
+   The limiter now barely caps the tail current, and the switched charge rose to 37 to 48 fF a cycle (``comparator_charge``, pending).
+
+Comparator halves loaded unequally
+   The first drawing had one PMOS row, one NMOS row and a nine-track gate channel with metal3 risers, 30 by 21 um. Its outputs carried 7.8 fF and clkb 11.1 fF, and at tt, -40 C, 2.7 V the outputs reached only 0.7 V in 9 ns and never regenerated. A compact second drawing made 5 wrong decisions at every corner: out_pk carried 6.48 fF against 6.09 fF on out_ref, and clkb coupled 0.80 fF into one half and 0.34 fF into the other. Adding 0.4 fF to one output of the schematic reproduced the 5 errors. Every strip and finger now sits on a 0.395 um lattice, the PK and REF halves are mirror images about x = 0, the clock inverter is kept away from the output stubs and CLK is fed up the axis. VDD shield tracks then left the drains 0.22 fF apart, an offset of -14 to -17 mV at 5.25 V, about 7 mV for each 0.2 fF, so metal on the drain_ref and out_ref tracks is trimmed (``BALANCED`` in the layout script) to an offset within 1.5 mV. Any route near the StrongARM must have this trim checked again on the extracted cell.
+
+Detector capacitor landings too close to the plates
+   The metal3 landings under the metal4 tabs of the peak holds and of the REF capacitor sat within 1.2 to 1.34 um of the capacitors' bottom plates, which Magic (capm.11, met3.3d) and the KLayout deck (capm.2b_a, m3.3cd) refused. The PK risers moved out one pitch and the REF landing 0.8 um up. The copy transistor ``xmc``, 0.5 um wide, has no room for a contacted strip in the common row, so it is drawn on its own.
+
+Replica slip no longer reaches the flag
+   The planted fault that entered the reference follower at the tank diodes' size was a schematic edit caught by ``flag_threshold``. Once the detector is drawn, every whole-circuit bench simulates its extracted netlist, so a schematic edit alone never reaches the flag and LVS finds it instead. The fault stays as an LVS case of the drawn cells, and the sign-off run plants a droop resistor piece typed as 4.9285 um in place of 49.285 um in both the layout script and the schematic, which raised the flag threshold to 2.10 V at slow, 5.25 V, 105 C against at most 1.56 V (detector bench on a patched copy). A tap moved from four pieces to two in both views was tried first and drew a reference that LVS refused, because the drawing joins its pieces by their index.
+
+Primary pads on the floorplan's edge
+   The first floorplan ran the OUTP and OUTN trunks to pads on the top edge, about 75 um of 6 um metal4. At 44 mA rms that is about 0.6 ohm a side in the circulating path, roughly a tenth of the tank loss at slow, 5.25 V. The pads sit on the tops of the tank's lanes instead, and the long routes are the detector's taps, which carry only the diode pulses.

@@ -957,6 +957,21 @@ PIN_CURRENTS = {
     ("sablo_tank", "TRIM1"): "not printed, switch gates and hold only",
     ("sablo_tank", "VDD"): "none, reaches no device",
     ("sablo_tank", "VSS"): "not printed, pull-downs of the set trim units",
+    ("sablo_detector", "OUTP"): "0.127 mA, 0.032 mA average, 1.87 mA peak in the diode (fast, -40 C)",
+    ("sablo_detector", "OUTN"): "0.127 mA, 0.032 mA average, 1.87 mA peak in the diode (fast, -40 C)",
+    ("sablo_detector", "VTH"): "gate leakage only, under 1 pA (row vth_current)",
+    ("sablo_detector", "PKP"): "comparator gate and its kickback only",
+    ("sablo_detector", "PKN"): "comparator gate and its kickback only",
+    ("sablo_detector", "REF"): "comparator gates and their kickback only",
+    ("sablo_detector", "VDD"): "not printed, the reference's 0.5 uA",
+    ("sablo_detector", "VSS"): "not printed, the diode and reference currents",
+    ("sablo_comparator", "VDD"): "0.049 mA, 0.017 mA average, 0.37 mA peak (fast, 5.25 V)",
+    ("sablo_comparator", "VSS"): "0.049 mA, as VDD",
+    ("sablo_comparator", "OK"): "0.025 mA into 50 fF, 0.44 mA peak (fast, -40 C)",
+    ("sablo_comparator", "CLK"): "0.019 mA, 0.08 mA peak (fast, -40 C)",
+    ("sablo_comparator", "PKP"): "gate and kickback only",
+    ("sablo_comparator", "PKN"): "gate and kickback only",
+    ("sablo_comparator", "REF"): "gates and kickback only",
 }
 
 
