@@ -1357,3 +1357,61 @@ The detector bench at the sign-off corners (sign-off run) and at the sf and fs c
 Every point holds ``flag_threshold`` (at most 1.56 V) and ``detector_idle_margin`` (at least 0.25 V). VTH draws at most 4.8 fA (fs, 5.25 V), a gate leakage. The 30-sample keying study (``make mismatch``) was not repeated on these cells.
 
 The sign-off run's stamp reads "dccd18e with uncommitted changes". The changes not yet committed when it ended were documents and the reasons in ``signoff/pending``. No cell, bench or configuration differed from commit dccd18e. The same holds for the runs of ``make datasheet-runs`` and ``make supply``, stamped dccd18e, and for the offset run of ``make comparator-mismatch``, stamped 1ca20ae, whose uncommitted changes were documents only. The recorded sweeps (section *Recorded sweeps*) ran before the comparator's latch pull-ups were widened and are not repeated, since they measure the start-up amplitude, frequency and current, which the comparator does not touch.
+
+All five cells drawn
+--------------------
+
+The detector and comparator are now drawn (design notes, *Comparator slow once its wiring was drawn*, *Comparator halves loaded unequally* and *Detector capacitor landings too close to the plates*), and every row of the sign-off run and every study below simulates all five cells from their extracted layout (Magic, capacitance only), with the wiring capacitors of ``sablo_top`` taken from the floorplan's routes. ``make test`` at commit c73cbe8 (its sign-off run stamped "c73cbe8 with uncommitted changes", the changes being documents, ``signoff/pending`` and the pin currents of the LEF writer) ended SIGNOFF PASS on both configurations, with 44 of 44 rows met and both planted faults caught. The figures that moved against the schematic runs above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - All five cells extracted
+     - Detector and comparator from their schematics
+   * - Largest comparator gate-oxide voltage (``comparator_gate_stress``)
+     - 5.454 V (fast, 5.25 V, 105 C)
+     - 5.399 V
+   * - Comparator switched charge a cycle, decision held
+     - 37.3 fF (slow, 2.7 V, -40 C) to 47.6 fF (fast, 5.25 V, 105 C)
+     - 15.2 to 21.5 fF
+   * - Charge drawn from CLK a cycle
+     - 11.9 to 12.2 fF x VDD
+     - 4.1 to 4.6 fF x VDD
+   * - Clock edge to OK
+     - 3.5 to 13.2 ns (slow, 2.7 V, 105 C)
+     - 2.5 to 10.6 ns
+   * - Keyed-off supply current (``idd_disabled``, stretch)
+     - 11.7 uA (fast, 5.25 V, 105 C)
+     - 6.05 uA
+   * - Flag rise and fall after the keying edges, worst clock phase
+     - 73.1 and 158.7 ns
+     - 70.3 and 155.0 ns
+   * - Flag threshold at slow, 5.25 V, 105 C (detector bench)
+     - 1.507 V
+     - 1.499 V
+
+Whole-circuit runs are slower with the drawn detector. Its reference and droop resistors are drawn as 74 pieces of the kit's poly resistors, each a subcircuit with voltage-dependent resistances, and a start-up run at tt took 125 s of CPU against 70 s with the same pieces as plain resistors (ngspice run by hand on a copy of the sign-off deck). ``.ci/run`` in a fresh clone took longer than before for that reason (section *Continuous integration time* below).
+
+The 30-sample studies, each on the configuration ``signoff/studies/sablo_studies.toml`` with all five cells extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command
+     - Result
+   * - ``keying``, slow and fast, 30 samples each
+     - ``make keying-mismatch MISMATCH_JOBS=4`` (run ``build/studies/mismatch_keying``, started at commit c73cbe8 and stamped "64141f3 with uncommitted changes", a datasheet paragraph; no cell, bench or configuration that it reads changed between the two)
+     - No bit in error in any of the 60 samples (studies row ``keying_mismatch``). At slow the flag rises within 52.8 to 61.5 ns and falls within 154.1 to 172.0 ns, and at fast within 38.0 to 41.9 ns and 116.3 to 120.4 ns (worst clock phase), against the limit of 250 ns. The amplitude spreads over 2.408 to 2.413 V at slow and 4.956 to 4.963 V at fast, and no tank node falls under -0.045 V. It ran for 106 minutes beside ``make test``, the fresh-clone CI and the crossings.
+   * - ``offset``, tt, slow and fast, 30 samples each
+     - ``make comparator-mismatch MISMATCH_JOBS=3`` (run ``build/studies/mismatch_offset``)
+     - Mean -10.6 mV (tt), -5.7 mV (slow) and -16.0 mV (fast), sigma 27.6, 26.6 and 29.6 mV, extremes -77.2 and +41.2 mV (studies row ``offset_mismatch``, within 100 mV either way), against a sigma of 22.8 to 23.5 mV on the schematic. The drawn comparator's wiring, trimmed to within 1.5 mV of systematic offset, adds its own mismatch to the input pair's.
+   * - ``low_input``, slow, 30 samples
+     - ``make comparator-mismatch``
+     - No sample decides high with both PK inputs below REF (studies row ``low_input_mismatch``).
+
+Continuous integration time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``.ci/run`` was run in a fresh clone of commit 64141f3 with ``../shared`` beside it, an empty HOME and the system PATH. It exited 0 after 4190 s: ``signoff/sablo.toml`` ended SIGNOFF PASS after 4036 s (spec 2996 s, faults 1040 s) and ``signoff/sablo_drawn.toml`` SIGNOFF PASS after 62 s. The machine was not idle: the keying, offset and crossings studies ran beside it, with a load average of 12 to 16 on its 8 cores, so the run had about half the machine. The same sign-off run inside ``make test``, with only the 4-job keying study beside it, took 3153 s. Scaled to the whole machine, these put ``.ci/run`` at about 30 to 38 minutes alone, over the target of 30 minutes, and an idle run was not made. The cause is the drawn detector's 74 resistor pieces, which nearly double every whole-circuit run, and the droop fault, which simulates ``flag_threshold`` at all 12 of its points. Longer pieces would halve their count: a branch of 13 pieces of 135.7 um in place of 25 of 67.85 um moves the tap from 16% to 15.4% of the branch. That change is left with the row ``ci_time`` in ``signoff/pending``.

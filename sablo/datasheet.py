@@ -57,12 +57,10 @@ def missing(path, target):
 # Configurations and run stamps
 
 def read_toml(root, path):
-    if not (root / path).is_file():
-        raise DatasheetError(f"{path} is missing")
     try:
         return tomllib.loads((root / path).read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise DatasheetError(f"{path}: {error}") from None
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DatasheetError(f"{path} is missing or cannot be read: {error}") from None
 
 
 def load_config(root, path):
@@ -77,7 +75,9 @@ def load_config(root, path):
     if not corners:
         raise DatasheetError(f"{path}: no [[corner]]")
     benches = {bench["name"]: bench for bench in own.get("bench", [])}
-    return {"path": path, "corners": corners, "rows": rows, "benches": benches}
+    library, layouts = own.get("library", {}), {cell["name"] for cell in own.get("cell", []) if "layout" in cell}
+    extracted = "layout" in library or set(library.get("cells", [])) <= layouts
+    return {"path": path, "corners": corners, "rows": rows, "benches": benches, "extracted": extracted}
 
 
 Run = namedtuple("Run", "name folder target command date commit")
@@ -238,18 +238,23 @@ def summarize(root, config, run, pending):
     summaries = []
     for row in config["rows"]:
         own = [value for value in values if value.row == row["name"]]
-        if not own or row["name"] not in statuses:
+        if row.get("stretch") and own:  # a stretch row has a note in the report, not a status
+            met = all(row.get("min", -math.inf) <= value.value <= row.get("max", math.inf) for value in own)
+        elif own and row["name"] in statuses:
+            met = statuses[row["name"]] == "pass"
+        else:
             raise DatasheetError(f"{run.folder} has no figure or status of row {row['name']}")
         keys = [f"{Path(config['path']).stem}:spec:{row['name']}", f"{row['name']}_stretch"]
         listed = [key for key in keys if key in pending]
-        summaries.append(Summary(row, own, statuses[row["name"]] == "pass", source(config, row, own),
-                                 listed[0] if listed else None))
+        summaries.append(Summary(row, own, met, source(config, row, own), listed[0] if listed else None))
     return summaries, report
 
 
 def source(config, row, values):
     """Say whether a figure comes from the model, the schematic or the extracted layout."""
-    transistors = " and ".join(sorted({v.netlist.replace("layout", "extracted layout") for v in values}))
+    every = "extracted layout" if config["extracted"] else "configured"
+    transistors = " and ".join(sorted({v.netlist.replace("layout", "extracted layout").replace("configured", every)
+                                       for v in values}))
     if "command" in config["benches"].get(row["figure"].split(".")[0], {}):
         return f"model against {transistors}" if "error" in row["figure"] else "model"
     return transistors
@@ -405,14 +410,13 @@ def gather(root):
                                        and (not row.get("corners") or used & set(row["corners"]))})
 
     # Layout and records
-    figures = inputs["drawn_report"].get("figures", {})
-    inputs["areas"] = {cell: figures.get(f"{cell}.area_um2") for cell in CELLS}
+    inputs["areas"] = {cell: inputs["drawn_report"].get("figures", {}).get(f"{cell}.area_um2") for cell in CELLS}
     if None in inputs["areas"].values():
         raise DatasheetError(f"{runs['drawn cells'].folder}/report.json lacks the area of a cell")
     folder = runs["sign-off"].folder
     inputs["startup_record"] = read_record(root, f"{folder}/spec/startup/tt/startup.dat",
                                            ["data", "vdiff"], "test")
-    keying = sorted((root / folder / "spec/keying").glob("tt*/keying.dat"))
+    keying = sorted((root / folder / "spec/keying").glob("tt*/keying.dat"), key=lambda p: "sample" in str(p))
     if not keying:
         raise missing(f"{folder}/spec/keying/tt*/keying.dat", "test")
     inputs["keying_record"] = read_record(root, keying[0].relative_to(root),
@@ -470,9 +474,8 @@ def flag_tables(inputs):
     write_include(root, "flag", ["detector"], table(["Supply (V)"] + [f"{c} (V)" for c in corners], rows))
 
     # Offset and noise, then the clocked figures, then the shorted secondary
-    offsets = {}
-    for point, figures in inputs["offset"].items():
-        offsets.setdefault(point.corner, []).append(figures["offset_mv"])
+    offsets = {c: [f["offset_mv"] for p, f in inputs["offset"].items() if p.corner == c]
+               for c in {p.corner for p in inputs["offset"]}}
     if any(len(found) < 2 for found in offsets.values()):
         raise DatasheetError(f"{runs['offset'].folder} holds a single offset sample at a corner")
     write_include(root, "offset", ["offset", "comparator noise"], table(

@@ -56,7 +56,7 @@ def signoff_runs(root):
         "vth_current,tt vdd=2.7,0.0004,nA,layout", "flag_link_fault,slow primary=1,0.0003,V,layout",
         "current_header,fast vdd=5.25,12.3,mA,layout"]))
     write(folder / "report.json", report("OPEN", {
-        "amplitude": "pass", "idd_enabled": "pass", "idd_disabled": "fail", "model_agreement": "pass",
+        "amplitude": "pass", "idd_enabled": "pass", "model_agreement": "pass",
         "comparator_gate_stress": "fail", "vth_current": "pass", "flag_link_fault": "pass",
         "current_header": "pass"}, [
         {"name": "ballast_length_decimal", "status": "pass", "text": "caught by spec:amplitude_typical: 1.76 V"},
