@@ -20,6 +20,20 @@ define stamp
 	  "$$(git diff --quiet HEAD -- . 2>/dev/null || echo ' with uncommitted changes')" > $(1)/run.txt
 endef
 
+# Run a study to its end, keep its log and exit status, and stamp its folder
+define study
+	set -o pipefail; $(2) 2>&1 | tee build/studies/$(1).log; echo $$? > build/studies/$(1).status
+	$(call stamp,build/studies/$(1),$(2))
+endef
+
+# Fail after the studies named if any of them failed
+define studies_passed
+	@for run in $(1); do \
+	  status=$$(cat build/studies/$$run.status 2>/dev/null); \
+	  if [ "$$status" != 0 ]; then echo "$$run: signoff sim exited $${status:-without a status}, see build/studies/$$run.log"; failed=1; fi; \
+	done; exit $${failed:-0}
+endef
+
 .PHONY: all gmid layout implants plots startup supply tank detector comparator crossings mismatch comparator-mismatch keying-mismatch sweeps sweep-tables datasheet-runs datasheet unit test clean
 
 all: gmid layout
@@ -58,8 +72,7 @@ SUPPLY = $(SIGNOFF) sim signoff/sablo.toml startup keying --corner slow,fast --a
 supply: SHELL := /bin/bash
 supply: layout
 	@mkdir -p build/studies
-	set -o pipefail; $(SUPPLY) 2>&1 | tee build/studies/supply.log; echo $$? > build/studies/supply.status
-	$(call stamp,build/studies/supply,$(SUPPLY))
+	$(call study,supply,$(SUPPLY))
 
 # Tank codes at the slow corner, both supply ends
 tank:
@@ -84,18 +97,11 @@ CROSSINGS_LINK_FAULT = $(SIGNOFF) sim $(STUDIES) link_fault --corner sf,fs,slow_
 crossings: SHELL := /bin/bash
 crossings: layout
 	@mkdir -p build/studies
-	set -o pipefail; $(CROSSINGS_SKEWED) 2>&1 | tee build/studies/crossings_skewed.log; echo $$? > build/studies/crossings_skewed.status
-	$(call stamp,build/studies/crossings_skewed,$(CROSSINGS_SKEWED))
-	set -o pipefail; $(CROSSINGS_SUPPLY) 2>&1 | tee build/studies/crossings_supply.log; echo $$? > build/studies/crossings_supply.status
-	$(call stamp,build/studies/crossings_supply,$(CROSSINGS_SUPPLY))
-	set -o pipefail; $(CROSSINGS_BLOCKS) 2>&1 | tee build/studies/crossings_blocks.log; echo $$? > build/studies/crossings_blocks.status
-	$(call stamp,build/studies/crossings_blocks,$(CROSSINGS_BLOCKS))
-	set -o pipefail; $(CROSSINGS_LINK_FAULT) 2>&1 | tee build/studies/crossings_link_fault.log; echo $$? > build/studies/crossings_link_fault.status
-	$(call stamp,build/studies/crossings_link_fault,$(CROSSINGS_LINK_FAULT))
-	@for run in crossings_skewed crossings_supply crossings_blocks crossings_link_fault; do \
-	  status=$$(cat build/studies/$$run.status 2>/dev/null); \
-	  if [ "$$status" != 0 ]; then echo "$$run: signoff sim exited $${status:-without a status}, see build/studies/$$run.log"; failed=1; fi; \
-	done; exit $${failed:-0}
+	$(call study,crossings_skewed,$(CROSSINGS_SKEWED))
+	$(call study,crossings_supply,$(CROSSINGS_SUPPLY))
+	$(call study,crossings_blocks,$(CROSSINGS_BLOCKS))
+	$(call study,crossings_link_fault,$(CROSSINGS_LINK_FAULT))
+	$(call studies_passed,crossings_skewed crossings_supply crossings_blocks crossings_link_fault)
 
 # Thirty mismatch samples of keying, the comparator offset and its low-input decisions
 MISMATCH_JOBS ?= 8
@@ -108,24 +114,15 @@ mismatch: comparator-mismatch keying-mismatch
 keying-mismatch: SHELL := /bin/bash
 keying-mismatch: layout
 	@mkdir -p build/studies
-	set -o pipefail; $(MISMATCH_KEYING) 2>&1 | tee build/studies/mismatch_keying.log; echo $$? > build/studies/mismatch_keying.status
-	$(call stamp,build/studies/mismatch_keying,$(MISMATCH_KEYING))
-	@for run in mismatch_keying; do \
-	  status=$$(cat build/studies/$$run.status 2>/dev/null); \
-	  if [ "$$status" != 0 ]; then echo "$$run: signoff sim exited $${status:-without a status}, see build/studies/$$run.log"; failed=1; fi; \
-	done; exit $${failed:-0}
+	$(call study,mismatch_keying,$(MISMATCH_KEYING))
+	$(call studies_passed,mismatch_keying)
 
 comparator-mismatch: SHELL := /bin/bash
 comparator-mismatch: layout
 	@mkdir -p build/studies
-	set -o pipefail; $(MISMATCH_OFFSET) 2>&1 | tee build/studies/mismatch_offset.log; echo $$? > build/studies/mismatch_offset.status
-	$(call stamp,build/studies/mismatch_offset,$(MISMATCH_OFFSET))
-	set -o pipefail; $(MISMATCH_LOW_INPUT) 2>&1 | tee build/studies/mismatch_low_input.log; echo $$? > build/studies/mismatch_low_input.status
-	$(call stamp,build/studies/mismatch_low_input,$(MISMATCH_LOW_INPUT))
-	@for run in mismatch_offset mismatch_low_input; do \
-	  status=$$(cat build/studies/$$run.status 2>/dev/null); \
-	  if [ "$$status" != 0 ]; then echo "$$run: signoff sim exited $${status:-without a status}, see build/studies/$$run.log"; failed=1; fi; \
-	done; exit $${failed:-0}
+	$(call study,mismatch_offset,$(MISMATCH_OFFSET))
+	$(call study,mismatch_low_input,$(MISMATCH_LOW_INPUT))
+	$(call studies_passed,mismatch_offset mismatch_low_input)
 
 # Supply, trim and mismatch sweeps, outside sign-off
 SWEEPS := signoff/studies/sablo_sweeps.toml
@@ -139,16 +136,10 @@ SWEEP_MISMATCH = $(SIGNOFF) sim $(SWEEPS) startup_mismatch --samples 30 -j $(SWE
 sweeps: SHELL := /bin/bash
 sweeps: layout
 	@mkdir -p build/studies
-	set -o pipefail; $(SWEEP_SUPPLY) 2>&1 | tee build/studies/sweeps_supply.log; echo $$? > build/studies/sweeps_supply.status
-	$(call stamp,build/studies/sweeps_supply,$(SWEEP_SUPPLY))
-	set -o pipefail; $(SWEEP_TRIM) 2>&1 | tee build/studies/sweeps_trim.log; echo $$? > build/studies/sweeps_trim.status
-	$(call stamp,build/studies/sweeps_trim,$(SWEEP_TRIM))
-	set -o pipefail; $(SWEEP_MISMATCH) 2>&1 | tee build/studies/sweeps_mismatch.log; echo $$? > build/studies/sweeps_mismatch.status
-	$(call stamp,build/studies/sweeps_mismatch,$(SWEEP_MISMATCH))
-	@for sweep in supply trim mismatch; do \
-	  status=$$(cat build/studies/sweeps_$$sweep.status 2>/dev/null); \
-	  if [ "$$status" != 0 ]; then echo "sweeps_$$sweep: signoff sim exited $${status:-without a status}, see build/studies/sweeps_$$sweep.log"; failed=1; fi; \
-	done; exit $${failed:-0}
+	$(call study,sweeps_supply,$(SWEEP_SUPPLY))
+	$(call study,sweeps_trim,$(SWEEP_TRIM))
+	$(call study,sweeps_mismatch,$(SWEEP_MISMATCH))
+	$(call studies_passed,sweeps_supply sweeps_trim sweeps_mismatch)
 
 # The recorded sweeps' tables for doc/verification.rst, no simulation
 sweep-tables:
