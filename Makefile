@@ -148,7 +148,8 @@ sweep-tables:
 # Flag threshold, comparator charge and noise, power-up and the shorted secondary for the datasheet
 DATASHEET_JOBS ?= 2
 DATASHEET_DETECTOR = $(SIGNOFF) sim $(STUDIES) detector --corner tt,slow,fast --at vdd=2.7,3.3,4.2,5.25 --at temp=-40,105 --samples 0 -j $(DATASHEET_JOBS) --out build/studies/datasheet_detector
-DATASHEET_NOISE = $(SIGNOFF) sim $(STUDIES) comparator_noise --corner tt,slow,fast --samples 0 -j $(DATASHEET_JOBS) --out build/studies/datasheet_noise
+# The noise bench names each device's noise, which only the schematic keeps
+DATASHEET_NOISE = $(SIGNOFF) sim $(STUDIES) comparator_noise --corner tt,slow,fast --schematic --samples 0 -j $(DATASHEET_JOBS) --out build/studies/datasheet_noise
 DATASHEET_POWERUP = $(SIGNOFF) sim $(STUDIES) powerup --corner tt,slow,fast --at ramp_us=1,10 --samples 0 -j $(DATASHEET_JOBS) --out build/studies/datasheet_powerup
 DATASHEET_COMPARATOR = $(SIGNOFF) sim $(STUDIES) comparator --corner tt,slow,fast --samples 0 -j $(DATASHEET_JOBS) --out build/studies/datasheet_comparator
 DATASHEET_SECONDARY = $(SIGNOFF) sim $(STUDIES) link_fault --corner tt,slow,fast --at primary=2 --samples 0 -j $(DATASHEET_JOBS) --out build/studies/datasheet_secondary
