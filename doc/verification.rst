@@ -1415,3 +1415,103 @@ Continuous integration time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``.ci/run`` was run in a fresh clone of commit 64141f3 with ``../shared`` beside it, an empty HOME and the system PATH. It exited 0 after 4190 s: ``signoff/sablo.toml`` ended SIGNOFF PASS after 4036 s (spec 2996 s, faults 1040 s) and ``signoff/sablo_drawn.toml`` SIGNOFF PASS after 62 s. The machine was not idle: the keying, offset and crossings studies ran beside it, with a load average of 12 to 16 on its 8 cores, so the run had about half the machine. The same sign-off run inside ``make test``, with only the 4-job keying study beside it, took 3153 s. Scaled to the whole machine, these put ``.ci/run`` at about 30 to 38 minutes alone, over the target of 30 minutes, and an idle run was not made. The cause is the drawn detector's 74 resistor pieces, which nearly double every whole-circuit run, and the droop fault, which simulates ``flag_threshold`` at all 12 of its points. Longer pieces would halve their count: a branch of 13 pieces of 135.7 um in place of 25 of 67.85 um moves the tap from 16% to 15.4% of the branch. That change is left with the row ``ci_time`` in ``signoff/pending``.
+
+
+Crossings on the five drawn cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings`` was run again on the five extracted cells, its four parts side by side with the other studies. The start-up and keying benches at sf, fs, ss with res and cap low and ff with res and cap high, at 2.7 and 5.25 V, then ff at 2.7 V and ss at 5.25 V, all at -40 and 105 C (runs ``build/studies/crossings_skewed``, ``signoff sim`` started by ``make crossings CROSSINGS_JOBS=3`` at commit 64141f3 and stamped by hand, because its make was stopped so that the other three parts could run beside it, and ``build/studies/crossings_supply``, run by the same command with ``-j 2`` from 64141f3 and also stamped by hand), printed by ``sablo.sweep_tables``, range over both temperatures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Amplitude (V)
+     - Peak core abs(Vgs) (V)
+     - t90 (ns)
+     - Frequency (MHz)
+     - Lowest tank node (V)
+     - Flag rise, fall (ns)
+     - Errors
+   * - sf, 2.7 V
+     - 2.31 to 2.47
+     - 2.61
+     - 28.1 to 38.1
+     - 299.9 to 300.1
+     - -0.047
+     - 50.8 to 63.8, 115.9 to 141.6
+     - 0
+   * - sf, 5.25 V
+     - 4.84 to 5.12
+     - 5.21
+     - 18.2 to 24.6
+     - 298.8 to 299.8
+     - -0.141
+     - 37.7 to 45.2, 135.5 to 144.3
+     - 0
+   * - fs, 2.7 V
+     - 2.32 to 2.49
+     - 2.60
+     - 28.2 to 38.1
+     - 299.7 to 300.0
+     - -0.022
+     - 51.4 to 63.7, 110.6 to 132.0
+     - 0
+   * - fs, 5.25 V
+     - 4.85 to 5.13
+     - 5.20
+     - 18.2 to 26.2
+     - 298.7 to 299.7
+     - -0.101
+     - 37.6 to 45.3, 133.7 to 141.7
+     - 0
+   * - ss, res and cap low, 2.7 V
+     - 2.33 to 2.50
+     - 2.62
+     - 26.8 to 36.2
+     - 316.6 to 316.9
+     - -0.026
+     - 51.6 to 63.4, 95.2 to 112.0
+     - 0
+   * - ss, res and cap low, 5.25 V
+     - 4.94 to 5.23
+     - 5.26
+     - 15.7 to 21.8
+     - 314.6 to 316.0
+     - -0.142
+     - 35.7 to 43.1, 110.5 to 114.4
+     - 0
+   * - ff, res and cap high, 2.7 V
+     - 2.31 to 2.47
+     - 2.60
+     - 29.6 to 40.0
+     - 284.6 to 284.9
+     - -0.022
+     - 50.5 to 64.1, 134.2 to 166.4
+     - 0
+   * - ff, res and cap high, 5.25 V
+     - 4.75 to 5.03
+     - 5.16
+     - 20.8 to 29.3
+     - 284.2 to 284.9
+     - -0.100
+     - 38.2 to 46.2, 163.9 to 172.3
+     - 0
+   * - ff, 2.7 V
+     - 2.40 to 2.56
+     - 2.65
+     - 22.1 to 31.4
+     - 315.8 to 316.4
+     - -0.036
+     - 44.6 to 55.7, 98.2 to 115.0
+     - 0
+   * - ss, 5.25 V
+     - 4.74 to 5.02
+     - 5.16
+     - 20.9 to 29.4
+     - 284.2 to 284.9
+     - -0.118
+     - 40.5 to 49.0, 151.8 to 163.2
+     - 0
+
+Every crossing holds every row's limit: the amplitude is at least 2.31 V, the peak core abs(Vgs) at most 5.26 V, t90 at most 40.0 ns, no tank node falls under -0.142 V, the flag rises within 64.1 ns and falls within 172.3 ns (ff with res and cap high, 5.25 V), and no keying bit is in error. The worst flag fall was 171.1 ns at the same crossing with the detector and comparator from their schematics. The other figures were not compared point by point with the earlier crossings.
