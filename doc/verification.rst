@@ -1515,3 +1515,11 @@ Crossings on the five drawn cells
      - 0
 
 Every crossing holds every row's limit: the amplitude is at least 2.31 V, the peak core abs(Vgs) at most 5.26 V, t90 at most 40.0 ns, no tank node falls under -0.142 V, the flag rises within 64.1 ns and falls within 172.3 ns (ff with res and cap high, 5.25 V), and no keying bit is in error. The worst flag fall was 171.1 ns at the same crossing with the detector and comparator from their schematics. The other figures were not compared point by point with the earlier crossings.
+
+The tank, detector and comparator benches at the first four crossings, at 2.7 and 5.25 V, -40 and 105 C (run ``build/studies/crossings_blocks``, the same ``signoff sim`` command as ``make crossings`` with ``-j 3``, from 64141f3), printed by ``python3 -m sablo.sweep_tables --crossings``:
+
+- The array capacitance at code 2 spans 5.14 to 6.46 pF and its Q 868 to 1318.
+- The flag threshold spans 0.93 to 1.14 V at 2.7 V and 1.14 to 1.54 V at 5.25 V (ss with res and cap low, 105 C), within the 1.56 V of ``flag_threshold``, and the idle margin at 2.7 V is at least 0.278 V (fs, -40 C).
+- The comparator makes no wrong decision at any of the 16 points, its largest oxide voltage is 5.463 V (ss with res and cap low, 5.25 V, 105 C), its clock-to-OK delay at most 12.7 ns and its switched charge 37.0 to 47.6 fF a cycle.
+
+The link faults at the crossings (``link_fault``, primary open and shorted) were started with ``-j 3`` and stopped after 9 of their 32 runs, so that the datasheet's runs could finish in this session. In those 9 (sf with the primary open and shorted at both supplies and temperatures, and fs with it open at 2.7 V, -40 C) OK stays at or under 0.23 mV over the DATA-high bit. The other 23 points were not run.

@@ -499,8 +499,8 @@ def flag_tables(inputs):
 def package_and_powerup_tables(inputs):
     root, package = inputs["root"], inputs["package"]
     write_include(root, "package", ["supply through a package"], per_corner(
-        {point: dict(figures, **{"keying_" + k: v for k, v in package["keying"][point].items()})
-         for point, figures in package["startup"].items()}, [
+        {point: dict(package["startup"][point], **{"keying_" + k: v for k, v in figures.items()})
+         for point, figures in package["keying"].items() if point in package["startup"]}, [
             ("Peak current (mA)", lambda f: f"{f['idd_peak_ma']:.1f}"),
             ("VDD droop, start-up (mV)", lambda f: f"{f['vdd_droop_mv']:.0f}"),
             ("VDD droop, keying (mV)", lambda f: f"{f['keying_vdd_droop_mv']:.0f}"),
