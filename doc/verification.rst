@@ -1523,3 +1523,10 @@ The tank, detector and comparator benches at the first four crossings, at 2.7 an
 - The comparator makes no wrong decision at any of the 16 points, its largest oxide voltage is 5.463 V (ss with res and cap low, 5.25 V, 105 C), its clock-to-OK delay at most 12.7 ns and its switched charge 37.0 to 47.6 fF a cycle.
 
 The link faults at the crossings (``link_fault``, primary open and shorted) were started with ``-j 3`` and stopped after 9 of their 32 runs, so that the datasheet's runs could finish in this session. In those 9 (sf with the primary open and shorted at both supplies and temperatures, and fs with it open at 2.7 V, -40 C) OK stays at or under 0.23 mV over the DATA-high bit. The other 23 points were not run.
+
+Datasheet runs on the five drawn cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The runs that the datasheet's tables read were made again on the five extracted cells, each by the command of its make target with its own ``-j`` so that they could run side by side: the detector against supply, the comparator, its noise, power-up and the shorted secondary of ``make datasheet-runs``, the offset of ``make comparator-mismatch`` and ``make supply``. The datasheet's run table gives each command and commit, and the detector run, whose make was stopped, is stamped by hand. The comparator's noise bench names each device's noise, which only the schematic keeps, so it runs with ``--schematic`` (``make datasheet-runs`` does the same now). The first power-up run met the bench's 10-minute time-out at tt with a 10 us ramp beside the other studies, and the first run through the package met the keying bench's 20-minute time-out in all four keying runs. Both were repeated with less beside them, the power-up bench with 20 minutes in the studies configuration. Through the package every row of the start-up and keying benches holds at slow and fast, -40 and 105 C, apart from ``amplitude_typical`` and ``idd_enabled``, which the specification sets at tt alone.
+
+The supply, trim and mismatch sweeps (``make sweeps SWEEP_JOBS=2``, stamped fa94921) ran before the detector and comparator were drawn, with both cells from their schematics with estimated wiring and the former estimated wiring capacitors in ``sablo_top``. The datasheet's supply, trim and mismatch tables and its amplitude and frequency curves come from them and say so. They were not repeated on the five drawn cells in this session.
