@@ -61,7 +61,7 @@ xkeep_n ok_hold ok_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 a
 * Load both latch nodes. When the latch flips, the rising node couples
 * into the one still high and lifts it over VDD. The latch flips only with
 * OK, so this charge is not drawn in a steady state.
-xcap_hold ok_hold VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ 4.5 fF holds the flip's overshoot within the rating (5.45 V worst at 5.25 V, comparator bench on the extracted cell, with 7 to 10 fF of wiring on the latch nodes), and 12.5 fF made OK 2 ns later at slow, 2.7 V
+xcap_hold ok_hold VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ 4.5 fF holds the flip's overshoot within the rating (5.454 V worst at 5.25 V, comparator bench on the extracted cell, sign-off run stamped c73cbe8, with 7 to 10 fF of wiring on the latch nodes), and 12.5 fF made OK 2 ns later at slow, 2.7 V
 xcap_n ok_n VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ matches xcap_hold
 
 * output inverter
