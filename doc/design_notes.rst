@@ -111,7 +111,7 @@ Flag threshold against the comparator offset
    3. The comparator's output clears (entry "Comparator decisions with both inputs low") then raised the keyed-off current to 4.998 uA at fast, against the 5 uA limit. Each reference branch now runs at half its current, with the replicas at half width and the resistors at twice their value on xhigh poly (about 2 kohm a square). Every node keeps its voltage except the narrow NMOS replica, whose drop sits about 20 mV higher, so REF rises by about 13 mV. The flag now needs 0.90 to 1.49 V at the sign-off corners (worst slow, 5.25 V, 105 C), 1.35 and 1.51 V at sf, 5.25 V, and 1.24 and 1.39 V at fs, 5.25 V. An idle PK sits at least 0.28 V below REF at 2.7 V, the branches draw at most 0.45 uA from VTH, and the keyed-off current is 4.64 uA at fast. REF sits at 0.60 V at 2.7 V, slow, -40 C, and its source resistance is 2.7 Mohm at tt. This was kept (detector bench at tt, slow and fast and at sf and fs, 2.7 and 5.25 V, -40 and 105 C, standby bench at fast, schematic detector and comparator with extracted core and header, on the cells of commit 59358c2).
 
 Flag pulse during power-up
-   While VDD ramps from 0 V with DATA low, OK pulses high once at tt (18 ns at VDD 1.17 V with a 10 us ramp, 84 ns at 1.43 V with a 1 us ramp) and at fast (159 ns at 0.80 V with a 10 us ramp, 86 ns at 1.11 V with a 1 us ramp), and stays low at slow (``make datasheet-runs``, power-up bench, extracted core, header and tank, commit b098c97 with the output clears and the two-replica reference). Before those changes the pulses were 49 and 103 ns at tt and 158 ns and two of 80 ns in all at fast (commit d2ea0ad). The SR latch has no power-up reset, and the comparator clears it only once the clock and supply are large enough to run the StrongARM. After the ramp OK follows DATA. It is not mended, and the datasheet tells you to ignore OK until VDD is within its range.
+   While VDD ramps from 0 V with DATA low, OK pulses high once at tt (18 ns at VDD 1.17 V with a 10 us ramp, 84 ns at 1.43 V with a 1 us ramp) and at fast (159 ns at 0.80 V with a 10 us ramp, 86 ns at 1.11 V with a 1 us ramp), and stays low at slow (``make datasheet-runs``, power-up bench, extracted core, header and tank, commit b098c97 with the output clears and the two-replica reference). Before those changes the pulses were 49 and 103 ns at tt and 158 ns and two of 80 ns in all at fast (commit d2ea0ad). The SR latch has no power-up reset, and the comparator clears it only once the clock and supply are large enough to run the StrongARM. After the ramp OK follows DATA. It is not mended, and the datasheet tells you to ignore OK until VDD has been within its range for 1 us.
 
 Trim range under the capacitor spread
    Codes 0 to 3 span 13.1 to 13.2 MHz (4.4% at tt) at every corner, while code 2 lies at 285.5 MHz at slow (cap high) and 316.4 MHz at fast (cap low), so no code brings the slow or fast corner to 300 MHz (``make sweeps`` of 2026-12-25 at bcec441 and 7e23d5c, extracted core, header and tank). The specification bounds no frequency, so the range is recorded and was not changed.
