@@ -153,9 +153,9 @@ The circuit with its core, header and tank drawn and extracted was reviewed afte
      - The start-up bench prints the average, rms and peak current of each core, header, ballast and tank path. Every strap, via array and lane is sized from them against the PDK's figures derated to 105 C by Black's equation, each via array held to its average figure on the rms current. The ballast is spread over four pieces a side.
      - *Current density of the drawn cells*, from the start-up runs at 5.25 V, -40 and 105 C at fast and slow. Own rows ``current_*`` and ``ballast_power_*`` at 5.25 V, -40, 27 and 105 C, every corner.
    * - D6
-     - VDD ramped faster than REF settles, DATA keyed soon after: OK high without carrier, first fall over 250 ns.
+     - Fast VDD ramp, DATA keyed soon after: OK high without carrier, first fall over 250 ns.
      - low
-     - Ignore OK, hold DATA low, until VDD has been in range 1 us.
-     - Power-up bench's 1 us wait.
+     - Documents: ignore OK, hold DATA low, until VDD has been in range 1 us.
+     - No bench ramps faster than 1 us.
 
 The lesser points of the same review were taken as well. ``make supply`` was run again on the extracted core, header and tank and the repaired flag path, and every row that applies still holds with 1 nH and 0.5 ohm and no decoupling (*Verification beyond sign-off*, section *Supply through a package*). The datasheet says which points its minimum and maximum span and gives the crossings' extremes beside them. The CLK pin's charge a cycle and VTH's largest source resistance and input current are in the pin tables of the README and the datasheet. The datasheet states that a shorted secondary leaves the core running near 420 MHz with OK high. The cell comments give each figure with its bench and run, and the trim gate figure now agrees across the documents. CI installs its Python packages into a virtual environment under ``build/``, since a system Python may be externally managed.

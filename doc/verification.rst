@@ -1414,7 +1414,7 @@ The 30-sample studies, each on the configuration ``signoff/studies/sablo_studies
 Continuous integration time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``.ci/run`` was run in a fresh clone of commit 64141f3 with ``../shared`` beside it, an empty HOME and the system PATH. It exited 0 after 4190 s: ``signoff/sablo.toml`` ended SIGNOFF PASS after 4036 s (spec 2996 s, faults 1040 s) and ``signoff/sablo_drawn.toml`` SIGNOFF PASS after 62 s. The machine was not idle: the keying, offset and crossings studies ran beside it, with a load average of 12 to 16 on its 8 cores, so the run had about half the machine. The same sign-off run inside ``make test``, with only the 4-job keying study beside it, took 3153 s. A later fresh clone of commit c9c3af8, run the same way with no other run of this session beside it (load average about 8, 528 min of user CPU), exited 0 after 4780 s: ``signoff/sablo.toml`` SIGNOFF PASS after 4523 s (spec 3423 s, faults 1099 s) and ``signoff/sablo_drawn.toml`` SIGNOFF PASS after 57 s. That is more than twice the target of 30 minutes. The cause is the drawn detector's 74 resistor pieces, which nearly double every whole-circuit run, and the droop fault, which simulates ``flag_threshold`` at all 12 of its points. Longer pieces would halve their count: a branch of 13 pieces of 135.7 um in place of 25 of 67.85 um moves the tap from 16% to 15.4% of the branch. That change is left with the row ``ci_time`` in ``signoff/pending``.
+``.ci/run`` was run in a fresh clone of commit 64141f3 with ``../shared`` beside it, an empty HOME and the system PATH. It exited 0 after 4190 s: ``signoff/sablo.toml`` ended SIGNOFF PASS after 4036 s (spec 2996 s, faults 1040 s) and ``signoff/sablo_drawn.toml`` SIGNOFF PASS after 62 s. The machine was not idle: the keying, offset and crossings studies ran beside it, with a load average of 12 to 16 on its 8 cores. The same sign-off run inside ``make test``, with only the 4-job keying study beside it, took 3153 s. A later fresh clone of commit c9c3af8, run the same way with no other run of this session beside it (load average about 8, 528 min of user CPU), exited 0 after 4780 s: ``signoff/sablo.toml`` SIGNOFF PASS after 4523 s (spec 3423 s, faults 1099 s) and ``signoff/sablo_drawn.toml`` SIGNOFF PASS after 57 s. That is more than twice the target of 30 minutes. The idle run took longer than the loaded one; the two are of different commits, and the difference was not looked into. The cause is the drawn detector's 74 resistor pieces, which nearly double every whole-circuit run, and the droop fault, which simulates ``flag_threshold`` at all 12 of its points. Longer pieces would halve their count: a branch of 13 pieces of 135.7 um in place of 25 of 67.85 um moves the tap from 16% to 15.4% of the branch. That change is left with the row ``ci_time`` in ``signoff/pending``.
 
 
 Crossings on the five drawn cells

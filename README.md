@@ -96,7 +96,7 @@ The flag compares the tank swing with a ratiometric threshold (VTH, 0.6 of VDD) 
 |---|---|---|---|
 | VDD, VSS | supply | 2.7 to 5.25 V | one supply for every block |
 | DATA | input | VDD logic | high turns the carrier on, from 1 us after VDD is within its range |
-| CLK | input | VDD logic, 50 MHz | comparator clock, draws up to 12.24 fF x VDD a cycle (datasheet, comparator table) |
+| CLK | input | VDD logic, 50 MHz | comparator clock, draws up to 12.24 fF x VDD a cycle (datasheet, comparator table, run *comparator*, extracted layout) |
 | VTH | input | 0.6 VDD, from any source up to 1 Mohm | detector threshold, drives gates only and draws under 1 pA |
 | TRIM1, TRIM0 | input | static VDD logic | code 0 to 3, code 2 is nominal |
 | OUTP, OUTN | analog | 0 to VCORE | tank nodes, to the transformer primary |
